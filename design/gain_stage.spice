@@ -1,0 +1,55 @@
+* fixgain gain stage
+
+* one matched device: eight Nx=2 instances, each its own mismatch draw
+.subckt hbt8 C B E SUB
+xq1 C B E SUB npn13G2 Nx=2
+xq2 C B E SUB npn13G2 Nx=2
+xq3 C B E SUB npn13G2 Nx=2
+xq4 C B E SUB npn13G2 Nx=2
+xq5 C B E SUB npn13G2 Nx=2
+xq6 C B E SUB npn13G2 Nx=2
+xq7 C B E SUB npn13G2 Nx=2
+xq8 C B E SUB npn13G2 Nx=2
+.ends hbt8
+
+.subckt gain_stage VCC VSS INP INN OUTP OUTN BIAS
+
+* input pair, 2.1 mA a side, 131 uA an emitter
+xqinp OUTN INP EMP VSS hbt8
+xqinn OUTP INN EMN VSS hbt8
+
+* diode loads, two a side, same device as the pair
+xdtopp TOPP TOPP MIDP VSS hbt8
+xdbotp MIDBP MIDBP OUTN VSS hbt8
+xdtopn TOPN TOPN MIDN VSS hbt8
+xdbotn MIDBN MIDBN OUTP VSS hbt8
+
+* tail, 21 units of the bias reference (4.2 mA), Vdsat under 0.15 V
+xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=42
+
+* cross-coupled neutralisation, 50 fF against 30 fF of pair Cbc
+xcnp OUTP INP cap_cmim w=5.75u l=5.75u
+xcnn OUTN INN cap_cmim w=5.75u l=5.75u
+
+* power-down bleed, keeps pair VCE under 1.5 V with EN low
+xrbleed TAIL VSS VSS rhigh w=0.5u l=31u b=19
+
+* wire load: emitter straps, one copy per diode in the stack
+rwep EMP TAIL 0.1
+rwen EMN TAIL 0.1
+rwtopp VCC TOPP 0.1
+rwtopn VCC TOPN 0.1
+rwmidp MIDP MIDBP 0.1
+rwmidn MIDN MIDBN 0.1
+
+* wire load: node capacitance
+cwinp INP VSS 10f
+cwinn INN VSS 10f
+cwoutp OUTP VSS 20f
+cwoutn OUTN VSS 20f
+cwmidp MIDP VSS 10f
+cwmidn MIDN VSS 10f
+cwtail TAIL VSS 20f
+cwbias BIAS VSS 20f
+
+.ends gain_stage
