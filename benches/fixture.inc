@@ -1,5 +1,5 @@
 * fixgain bench fixture: supply, reference, enable drive, 100 ohm source, loads
-* include after .param en_level (vdd for enabled, 0 for power-down)
+* each deck adds its own ven (en_src) and vdiff (drive) sources
 
 .param vcm = {vdd - 1.8}
 
@@ -14,8 +14,8 @@ ren en_src en 1k
 vcm cm 0 {vcm}
 ep sp cm drive 0 0.5
 en sn cm drive 0 -0.5
-rsp sp inp 50
-rsn sn inn 50
+rsp sp inp 50 noisy=0
+rsn sn inn 50 noisy=0
 
 * macro, supply current through its own meter
 vmeter vcc vcc_dut 0

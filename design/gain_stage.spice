@@ -31,8 +31,9 @@ xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=42
 xcnp OUTP INP cap_cmim w=5.75u l=5.75u
 xcnn OUTN INN cap_cmim w=5.75u l=5.75u
 
-* power-down bleed, keeps pair VCE under 1.5 V with EN low
-xrbleed TAIL VSS VSS rhigh w=0.5u l=31u b=19
+* power-down bleed, 1 to 4 uA at 3.6 V and 85 C
+* keeps pair VCE under 1.5 V with EN low
+xrbleed TAIL VSS VSS rhigh w=0.5u l=31u b=9
 
 * wire load: emitter straps, one copy per diode in the stack
 rwep EMP TAIL 0.1

@@ -1,0 +1,17 @@
+fixgain power: supply power enabled, reference included
+
+.option num_threads=1 reltol=1e-4
+.include fixture.inc
+ven en_src 0 {vdd}
+vdiff drive 0 dc 0
+
+.control
+set num_threads=1
+save v(vcc) i(vcc)
+tran 10p 20n 0 50p
+* vcc feeds both the macro and iref, and its current is negative when it delivers.
+let power = -1000 * v(vcc) * i(vcc)
+meas tran power_mw avg power from=10n to=20n
+.endc
+
+.end

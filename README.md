@@ -1,0 +1,100 @@
+# fixgain
+
+fixgain is a fixed-gain differential post-amplifier for the receive lane of an
+optical link, a hard macro in IHP SG13G2. It gives about 8 V/V with more than
+6 GHz of bandwidth and holds that gain without feedback or a loop, so it can
+sit inside the lane's equaliser and AGC loops between the transimpedance stage
+and the ADC driver.
+
+Three DC-coupled stages are cascaded. Each is an npn13G2 differential pair
+whose collectors are each loaded by two diode-connected npn13G2 in series. A
+diode made from the same device at the same current has the small-signal
+resistance of the pair's emitter path, ohmic parts included, so the stage gain
+is the diode count (2) and not bias or temperature. Each output sits two VBE
+below VCC, which is where the next base wants it. The tails are sg13_hv NMOS
+current sources mirrored from the bench's 200 uA reference, with a power-down
+switch and an enable inverter.
+
+```
+                +-----------+      +-----------+      +-----------+
+ INP  --------->|           |  m1  |           |  m2  |           |--> OUTP
+                |  stage 1  |=====>|  stage 2  |=====>|  stage 3  |
+ INN  --------->|           |      |           |      |           |--> OUTN
+                +-----+-----+      +-----+-----+      +-----+-----+
+                      | tail             | tail             | tail
+ IREF ------+---------+------------------+------------------+   BIAS
+ EN   --> bias: reference, power-down switch, EN inverter
+```
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VCC | supply | 3.0 to 3.6 V | one supply for the whole macro |
+| VSS | ground | 0 V | substrate tie |
+| INP, INN | input | CM at VCC - 1.8 V | from a 100 ohm differential source |
+| OUTP, OUTN | output | CM near VCC - 2 VBE | each loaded by 200 fF |
+| IREF | input | 200 uA sunk | reference current, about 0.85 V |
+| EN | input | VCC-level CMOS | high enables, low is power-down |
+
+## Results
+
+<!-- results:begin -->
+Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Every figure is from the schematic with estimated wire loads, since the macro is not drawn yet. This table is written by `scripts/results_table.py` (`make readme`) from that run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8576 | V/V | tt | 7.8576 | 7.8576 | met on the schematic |
+| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7045 | V/V | ss_cold temp=85 | 7.7045 | 7.9207 | met on the schematic |
+| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9207 | V/V | ff_hot temp=0 | 7.7045 | 7.9207 | met on the schematic |
+| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.6285 | V/V | tt, 3sigma of 12 samples | 7.6285 | 8.0817 | met on the schematic |
+| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 8.0817 | V/V | tt, 3sigma of 12 samples | 7.6285 | 8.0817 | met on the schematic |
+| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.054469 | % | tt | 0.054469 | 0.054469 | met on the schematic |
+| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 7.2146 | GHz | ss_cold temp=85 | 7.2146 | 11.859 | met on the schematic |
+| input-referred noise density at 1 GHz from .noise, source resistance noiseless | at most 3 | 1.1274 | nV/rtHz | ff_hot | 1.0771 | 1.1274 | met on the schematic |
+| supply power enabled, reference current included, from a transient | at most 46 | 42.43 | mW | tt | 42.43 | 42.43 | met on the schematic |
+| supply current with EN low, reference current excluded | at most 20 | 8.2723 | uA | ff_hot | 8.2723 | 8.2723 | met on the schematic |
+| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 19.747 | ns | ss_cold | 16.963 | 19.747 | met on the schematic |
+| highest collector-emitter voltage of any HBT, enabled, full signal | at most 1.5 | 1.0804 | V | ff_hot temp=85 vdd=3.6 | 1.0626 | 1.0804 | met on the schematic |
+| highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met on the schematic |
+| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.8042 | V/V | tt | 7.8042 | 7.8042 | met on the schematic |
+| the same transient at every corner | at least 6.24 | 7.7442 | V/V | ss_cold | 7.7442 | 7.8399 | met on the schematic |
+| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 |  | % |  |  |  | not measured |
+| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 |  | dBc |  |  |  | not measured (stretch) |
+
+| Goal or fault | Result | Status |
+|---|---|---|
+| gain_spread_low | 0.97083 (at least 0.96) | pass |
+| gain_spread_high | 1.0285 (at most 1.04) | pass |
+| switch_on_en | caught by spec:powerdown_current: 13919.3 uA (at most 20) at ff_hot | pass |
+<!-- results:end -->
+
+## Using it
+
+The project needs the sign-off command `signoff` on this machine, ngspice 45,
+the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest and
+numpy. `signoff` is the project's sign-off: it runs every bench at the
+specification's corners, with a fixed-seed mismatch run, and holds each figure
+to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list,
+`signoff/pending`, which is printed at the end of every test run.
+
+On a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make typical` | the typical corner of every bench on the schematic, then the results table |
+| `make test` | the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
+
+`make corners` runs every bench at all three corners while designing.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| design/ | the blocks, one SPICE subcircuit a file: gain_stage, bias, fixgain |
+| benches/ | one ngspice deck per figure family, the shared fixture and the settling measurement |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | unit tests of the project's own measurements, and planted faults |
+| doc/ | design review, design failures, strap budget |
+| scripts/ | the results-table writer |
