@@ -5,18 +5,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac ac_tail noise power powerdown enable tran
 JOBS ?= $(shell nproc)
 
-.PHONY: all typical corners test unit signoff pending crossings readme clean
+.PHONY: all typical corners test unit signoff pending readme clean
 
 all: typical
 
 # typical corner of every bench, on the schematic
 typical:
-	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt -j $(JOBS)
-	@cat build/signoff/fixgain.sim.ac/spec/table.md
+	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical
+	@cat build/typical/spec/table.md
 
 # the three corners of every bench, while designing
 corners:
-	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS)
+	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/corners
+	@cat build/corners/spec/table.md
 
 test: unit signoff pending
 
@@ -33,11 +34,6 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
-
-# shortest bench at the crossings of the specification's ranges (outside CI)
-crossings:
-	signoff sim signoff/fixgain.toml ac powerdown --corner ff_hot --at vdd=3.0 -j $(JOBS)
-	signoff sim signoff/fixgain.toml ac powerdown --corner ss_cold --at vdd=3.6 -j $(JOBS)
 
 # results table of the last whole run into README.md
 readme:

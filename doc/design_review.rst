@@ -29,7 +29,8 @@ and got the same treatment.
      - Estimated strap resistors sit in the schematic, diode straps as copies
        of the emitter strap (0.1 ohm each). The layout script and its strap
        test come with the layout, with a 'tool:' pending row for the extraction
-     - strap run below; the strap test is pending with the layout
+     - the one-ohm strap run in the strap budget document; the strap test
+       is pending with the layout
    * - 3
      - EN low at 3.6 V and 85 C: stage-1 pair VCE is 1.8 V less VBE at leakage,
        above 1.5 V
@@ -69,12 +70,14 @@ and got the same treatment.
      - The drawn macro gets its own configuration of kind analog
      - pending with the layout
    * - 9
-     - ss process at 3.0 V and 85 C: bandwidth 5.6 GHz against 6 GHz, from the
+     - ss process at 3.0 V and 85 C: bandwidth 5.6 GHz against 6 GHz (ac
+       bench, schematic, ``signoff sim`` at ss_cold), from the
        Miller charge of the pair's base-collector capacitance (about 30 fF a
        device) and 4 mA tails
      - serious
      - Tails raised to 4.2 mA and cross-coupled 50 fF MIM neutralisation
-       capacitors added on each pair; 7.2 GHz at that point
+       capacitors added on each pair; 7.2 GHz at that point (ac bench,
+       schematic, ``signoff run signoff/fixgain.toml``)
      - row bandwidth
    * - 10
      - ff_hot mismatch samples: the operating point fails in the HBT

@@ -2,12 +2,15 @@ Design failures
 ===============
 
 Each entry is a failure met while building the macro, with its cause and fix.
+Every figure here is from the schematic with estimated wire loads, from
+``signoff sim signoff/fixgain.toml BENCH --corner CORNER`` unless it says
+otherwise.
 
 Bandwidth at ss and 85 C
 ------------------------
 
 The first cut had 4 mA tails and no neutralisation. At the ss process, 3.0 V
-and 85 C the ac bench gave 5.6 GHz against the 6 GHz row. Four poles of about
+and 85 C (ss_cold with temp=85) the ac bench gave 5.6 GHz against the 6 GHz row. Four poles of about
 equal weight (the source and three stage outputs) each lost about 0.8 dB at
 5.6 GHz. Removing model capacitances one at a time in a copy of the HBT card
 showed the pair's base-collector charge (cjc and cjep, about 30 fF a device,
@@ -41,4 +44,6 @@ stage 1 at 3.6 V and 85 C with the wcs resistors, below the 1 uA that holds the
 pair's VCE under 1.5 V with margin. Stage 1's tail sits about 0.9 V below those
 of stages 2 and 3, and the rhigh spread between corners is a factor of 1.67.
 With 9 bends, about half the resistance, every bleed carries 1.2 to 3.2 uA at
-3.6 V and 85 C over the three process corners.
+3.6 V and 85 C over the three process corners. The bleed currents come from
+hand runs of the powerdown deck with an ammeter added in a copy of the
+netlist.
