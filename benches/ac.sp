@@ -10,6 +10,8 @@ set num_threads=1
 op
 let offset_mv = 1000 * (v(outp) - v(outn))
 echo "offset_mv = $&offset_mv"
+let bias_v = v(xdut.bias)
+echo "bias_v = $&bias_v"
 
 ac dec 50 1e6 100e9
 let gain = mag(v(outp) - v(outn))

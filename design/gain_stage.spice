@@ -24,7 +24,8 @@ xdbotp MIDBP MIDBP OUTN VSS hbt8
 xdtopn TOPN TOPN MIDN VSS hbt8
 xdbotn MIDBN MIDBN OUTP VSS hbt8
 
-* tail, 21 units of the bias reference (4.2 mA), Vdsat under 0.15 V
+* tail, 21 units of the bias reference (4.2 mA)
+* Vdsat 0.18 V, so saturated at the 0.2 V of 3.0 V and 0 C
 xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=42
 
 * cross-coupled neutralisation, 50 fF against 30 fF of pair Cbc

@@ -34,7 +34,7 @@ switch and an enable inverter.
 | VSS | ground | 0 V | substrate tie |
 | INP, INN | input | CM at VCC - 1.8 V | from a 100 ohm differential source |
 | OUTP, OUTN | output | CM near VCC - 2 VBE | each loaded by 200 fF |
-| IREF | input | 200 uA sunk | reference current, at 0.7 to 0.9 V |
+| IREF | input | 200 uA sunk | reference current, at 0.72 to 0.89 V (figure bias_v of the ac bench, schematic, three corners) |
 | EN | input | VCC-level CMOS | high enables, low is power-down |
 
 ## Results
