@@ -10,9 +10,9 @@ Bandwidth at ss and 85 C
 ------------------------
 
 The first cut had 4 mA tails and no neutralisation. At the ss process, 3.0 V
-and 85 C (ss_cold with temp=85) the ac bench gave 5.6 GHz against the 6 GHz row. Four poles of about
-equal weight (the source and three stage outputs) each lost about 0.8 dB at
-5.6 GHz. Removing model capacitances one at a time in a copy of the HBT card
+and 85 C (ss_cold with temp=85) the ac bench gave 5.6 GHz against the 6 GHz row. A hand run of the same deck with
+every stage output probed showed four poles of about equal weight (the source
+and three stage outputs), each losing about 0.8 dB at 5.6 GHz. Removing model capacitances one at a time in a copy of the HBT card
 showed the pair's base-collector charge (cjc and cjep, about 30 fF a device,
 Miller-multiplied by the stage gain of 2) as the largest term, and the
 substrate capacitance as negligible. The tails were raised to 4.2 mA and a
