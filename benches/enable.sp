@@ -10,7 +10,7 @@ vdiff drive 0 sin(0 12.5m 1g)
 .control
 set num_threads=1
 save sp sn outp outn
-tran 5p 200n 0 5p
+tran 5p 150n 0 5p
 linearize v(sp) v(sn) v(outp) v(outn)
 let source = v(sp) - v(sn)
 let output = v(outp) - v(outn)

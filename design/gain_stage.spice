@@ -1,28 +1,35 @@
-* fixgain gain stage
-
-* one matched device: eight Nx=2 instances, each its own mismatch draw
-.subckt hbt8 C B E SUB
-xq1 C B E SUB npn13G2 Nx=2
-xq2 C B E SUB npn13G2 Nx=2
-xq3 C B E SUB npn13G2 Nx=2
-xq4 C B E SUB npn13G2 Nx=2
-xq5 C B E SUB npn13G2 Nx=2
-xq6 C B E SUB npn13G2 Nx=2
-xq7 C B E SUB npn13G2 Nx=2
-xq8 C B E SUB npn13G2 Nx=2
-.ends hbt8
+* one matched device: sixteen Nx=1 instances, each its own mismatch draw
+* a PCell Nx=2 fails LVS, so no Nx=2
+.subckt hbt16 C B E SUB
+xq1 C B E SUB npn13G2 Nx=1
+xq2 C B E SUB npn13G2 Nx=1
+xq3 C B E SUB npn13G2 Nx=1
+xq4 C B E SUB npn13G2 Nx=1
+xq5 C B E SUB npn13G2 Nx=1
+xq6 C B E SUB npn13G2 Nx=1
+xq7 C B E SUB npn13G2 Nx=1
+xq8 C B E SUB npn13G2 Nx=1
+xq9 C B E SUB npn13G2 Nx=1
+xq10 C B E SUB npn13G2 Nx=1
+xq11 C B E SUB npn13G2 Nx=1
+xq12 C B E SUB npn13G2 Nx=1
+xq13 C B E SUB npn13G2 Nx=1
+xq14 C B E SUB npn13G2 Nx=1
+xq15 C B E SUB npn13G2 Nx=1
+xq16 C B E SUB npn13G2 Nx=1
+.ends hbt16
 
 .subckt gain_stage VCC VSS INP INN OUTP OUTN BIAS
 
 * input pair, 2.1 mA a side, 131 uA an emitter
-xqinp OUTN INP EMP VSS hbt8
-xqinn OUTP INN EMN VSS hbt8
+xqinp OUTN INP EMP VSS hbt16
+xqinn OUTP INN EMN VSS hbt16
 
 * diode loads, two a side, same device as the pair
-xdtopp TOPP TOPP MIDP VSS hbt8
-xdbotp MIDBP MIDBP OUTN VSS hbt8
-xdtopn TOPN TOPN MIDN VSS hbt8
-xdbotn MIDBN MIDBN OUTP VSS hbt8
+xdtopp TOPP TOPP MIDP VSS hbt16
+xdbotp MIDBP MIDBP OUTN VSS hbt16
+xdtopn TOPN TOPN MIDN VSS hbt16
+xdbotn MIDBN MIDBN OUTP VSS hbt16
 
 * tail, 21 units of the bias reference (4.2 mA)
 * Vdsat 0.18 V, so saturated at the 0.2 V of 3.0 V and 0 C
