@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding below has its
-failing case, its severity, the fix or the reason for none, and the run or test
-that covers it. Rows 9 and 10 were found later, on the first transistor runs,
-and got the same treatment.
+The plan was reviewed before any circuit existed (rows 1 to 8), and the first
+transistor cut was reviewed again before the layout (rows 9 to 16). Each
+finding has its failing case, its severity, the fix or the reason for none,
+and the run or test that covers it. Two faults met on the first transistor
+runs themselves are listed after the table with the same treatment.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +20,9 @@ and got the same treatment.
      - Gain under mismatch at tt, 12 seeds: four Nx=1 instances a device give
        7 to 9% at 3 sigma over three stages
      - serious
-     - Every pair device and diode is eight separate Nx=2 instances (the
-       ``hbt8`` group in the gain stage), so RE is 1.8 ohm with 0.06 ohm sigma
+     - Every pair device and diode is sixteen separate Nx=1 instances (the
+       ``hbt16`` group in the gain stage), so RE is 1.8 ohm with about
+       0.045 ohm sigma
      - rows gain_1g_mismatch_low and _high, goals gain_spread_low and _high
    * - 2
      - Typical silicon after a C-only extraction: one ohm of strap imbalance
@@ -70,6 +72,80 @@ and got the same treatment.
      - The drawn macro gets its own configuration of kind analog
      - pending with the layout
    * - 9
+     - One KLayout-PCell npn13G2 with Nx=2 through ``signoff extract``: one
+       emitter found unconnected and the match fails, while Nx=1 matches
+     - serious
+     - Every device is sixteen Nx=1 instances. At tt the ac bench reads
+       7.858 V/V and 8.24 GHz at 85 C on the schematic
+       (``signoff sim signoff/fixgain.toml ac --corner tt``)
+     - LVS in the layout configuration
+   * - 10
+     - ss, 3.0 V, 85 C: 65 fF more on each inner net and 55 fF more on each
+       output than the estimates take the bandwidth to 6.1 GHz
+     - serious
+     - Wiring budget of 50 fF more per inner net and 40 fF more per output;
+       one stage drawn and extracted first and its nets measured; diode
+       arrays folded onto their pair's columns
+     - row bandwidth of both configurations, on the extracted macro
+   * - 11
+     - A wide output bus fed by sixteen emitters and tapped at one end adds
+       about R/3 to the load, which the strap test as planned reads as zero
+     - serious
+     - The load wiring runs from the stage's supply point through both
+       diodes to the output tap, the emitter wiring to where the sides'
+       currents merge, both from a nodal solve over the drawn straps
+     - the strap test (``tests/test_layout.py``)
+   * - 12
+     - A pair of 14 instances against diodes of 16 drops the macro to about
+       7.44 V/V and fails no row, and a refitted model follows it
+     - serious
+     - A goal on the fitted diode path over the pair path, with the model
+     - pending with the model and its planted fault
+   * - 13
+     - A model without the moving pole of the starved side reads better than
+       -40 dBc at 250 mVppd and 1 GHz while the transistors give about
+       -31 dBc
+     - minor
+     - The tran bench prints the transistors' HD3 and the model is held to it
+     - pending with the model
+   * - 14
+     - One stage's mid strap cut from eight Via1 cuts to one moves the stage
+       by 14% on silicon, yet LVS matches and the C-only extraction shows
+       nothing
+     - minor
+     - The layout fault is a slip the strap test catches, run as a command
+       fault
+     - fault ``strap_via`` in ``signoff/fixgain.toml``
+   * - 15
+     - vce.inc probed emp, topp and midbp, which merge into other nets once
+       the wire-load resistors go, and a B-source on a missing node voids the
+       run
+     - minor
+     - The probes use only the supply, mid, output and tail nets, which the
+       extracted macro keeps
+     - rows vce_max and vce_max_powerdown on the extracted macro
+   * - 16
+     - The enable bench ran 200 ns at 5 ps steps for a settling of about
+       20 ns
+     - minor
+     - 150 ns, which is the 20 ns edge, the 100 ns limit and the 30 cycles
+       that the settling measurement holds at the end, so any settling up to
+       the limit is still measured
+     - row enable_settle
+
+Found on the first transistor runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a
      - ss process at 3.0 V and 85 C: bandwidth 5.6 GHz against 6 GHz (ac
        bench, schematic, ``signoff sim`` at ss_cold), from the
        Miller charge of the pair's base-collector capacitance (about 30 fF a
@@ -79,7 +155,7 @@ and got the same treatment.
        capacitors added on each pair; 7.2 GHz at that point (ac bench,
        schematic, ``signoff run signoff/fixgain.toml``)
      - row bandwidth
-   * - 10
+   * - b
      - ff_hot mismatch samples: the operating point fails in the HBT
        self-heating loop (3 of 12 seeds)
      - minor
