@@ -1,11 +1,14 @@
 # fixgain: make typical (the typical benches and their table), make test (what CI runs)
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac ac_tail noise power powerdown enable tran
 JOBS ?= $(shell nproc)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all typical corners test unit signoff pending readme clean
+.PHONY: all typical corners crossings layout straps picture test unit signoff pending readme clean
 
 all: typical
 
@@ -19,7 +22,28 @@ corners:
 	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/corners
 	@cat build/corners/spec/table.md
 
-test: unit signoff pending
+# the shortest benches once at the crossings of the ranges, outside CI
+crossings:
+	set -e; corners=$$($(PYTHON) scripts/crossings_config.py); \
+	signoff validate build/crossings/fixgain_crossings.toml; \
+	status=0; \
+	signoff sim build/crossings/fixgain_crossings.toml ac powerdown enable --corner $$corners -j 2 --out build/crossings/run || status=$$?; \
+	cat build/crossings/run/spec/table.md; \
+	exit $$status
+
+# the drawn macro and its strap record
+layout:
+	@mkdir -p build/gds
+	klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain.gds -rd record=build/gds/fixgain_straps.json
+
+# load wiring against twice the emitter wiring, every stage and side
+straps:
+	$(PYTHON) layout/straps.py build/gds/fixgain_straps.json
+
+picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/fixgain.gds doc/layout.png
+
+test: layout unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@ fixgain ac: gain at 1 GHz, bandwidth, low-frequency shelf, output offset
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
+.include hints_enabled.inc
 ven en_src 0 {vdd}
 vdiff drive 0 dc 0 ac 1
 
@@ -10,7 +11,7 @@ set num_threads=1
 op
 let offset_mv = 1000 * (v(outp) - v(outn))
 echo "offset_mv = $&offset_mv"
-let bias_v = v(xdut.bias)
+let bias_v = v(iref)
 echo "bias_v = $&bias_v"
 
 ac dec 50 1e6 100e9

@@ -2,6 +2,7 @@ fixgain ac_tail: 1 GHz gain against reference current
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
+.include hints_enabled.inc
 ven en_src 0 {vdd}
 vdiff drive 0 dc 0 ac 1
 

@@ -24,10 +24,3 @@ xdut vcc_dut 0 inp inn outp outn iref en fixgain
 * next stage
 clp outp 0 200f
 cln outn 0 200f
-
-* operating-point hints; mismatch samples at ff_hot fail without them
-.nodeset v(xdut.bias)=0.85
-.nodeset v(xdut.m1p)={vdd-1.6} v(xdut.m1n)={vdd-1.6}
-.nodeset v(xdut.m2p)={vdd-1.6} v(xdut.m2n)={vdd-1.6}
-.nodeset v(outp)={vdd-1.6} v(outn)={vdd-1.6}
-.nodeset v(xdut.xs1.tail)={vdd-2.6} v(xdut.xs2.tail)={vdd-2.4} v(xdut.xs3.tail)={vdd-2.4}

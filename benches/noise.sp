@@ -4,6 +4,7 @@ fixgain noise: input-referred density at 1 GHz
 * KLU gives wrong .noise results.
 .option sparse
 .include fixture.inc
+.include hints_enabled.inc
 ven en_src 0 {vdd}
 vdiff drive 0 dc 0 ac 1
 

@@ -2,6 +2,7 @@ fixgain power: supply power enabled, reference included
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
+.include hints_enabled.inc
 ven en_src 0 {vdd}
 vdiff drive 0 dc 0
 

@@ -11,7 +11,7 @@ set num_threads=1
 * a failed operating point silently becomes a transient one, so all figures come from the settled second half
 tran 1n 4u
 meas tran imacro avg i(vmeter) from=2u to=4u
-meas tran vbias avg v(xdut.bias) from=2u to=4u
+meas tran vbias avg v(iref) from=2u to=4u
 let idd_ua = 1e6 * imacro
 let bias_mv = 1000 * vbias
 echo "idd_ua = $&idd_ua"

@@ -2,6 +2,7 @@ fixgain tran: 1 GHz gain at 250 mVppd output, highest VCE
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
+.include hints_enabled.inc
 .include vce.inc
 ven en_src 0 {vdd}
 * 31.8 mVppd at the source for 250 mVppd out

@@ -1,0 +1,7 @@
+* operating-point hints for benches that start enabled
+* mismatch samples at ff_hot fail without them; from power-down they mislead the solver
+.nodeset v(iref)=0.85
+.nodeset v(xdut.m1p)={vdd-1.6} v(xdut.m1n)={vdd-1.6}
+.nodeset v(xdut.m2p)={vdd-1.6} v(xdut.m2n)={vdd-1.6}
+.nodeset v(outp)={vdd-1.6} v(outn)={vdd-1.6}
+.nodeset v(xdut.xs1.tail)={vdd-2.6} v(xdut.xs2.tail)={vdd-2.4} v(xdut.xs3.tail)={vdd-2.4}
