@@ -61,7 +61,7 @@ pending:
 
 # results table of the last whole run into README.md
 readme:
-	$(PYTHON) scripts/results_table.py build/signoff/fixgain README.md
+	$(PYTHON) scripts/results_table.py build/signoff/fixgain signoff/fixgain.toml README.md
 
 clean:
 	rm -rf build

@@ -115,7 +115,7 @@ runs themselves are listed after the table with the same treatment.
      - minor
      - The layout fault is a slip the strap test catches, run as a command
        fault
-     - fault ``strap_via`` in ``signoff/fixgain.toml``
+     - fault ``strap_via`` of the layout configuration
    * - 15
      - vce.inc probed emp, topp and midbp, which merge into other nets once
        the wire-load resistors go, and a B-source on a missing node voids the

@@ -3,11 +3,13 @@ Strap budget
 
 Only the devices' own resistances cancel between a pair and its diode stack,
 so every strap in series with a pair emitter or a diode stack moves the gain.
-Until the macro is drawn, each gain stage carries estimated straps of 0.1 ohm
+Before the macro was drawn, each gain stage carried estimated straps of 0.1 ohm
 on each pair emitter, on the VCC end of each stack and between the two diodes
-of each stack, so that each side's stack wiring is twice its emitter wiring.
+of each stack, so that each side's stack wiring was twice its emitter wiring.
+The drawn straps and their test are described in the Layout document, section
+Straps.
 
-To size the layout's budget, the ac bench was run once at tt on the schematic
+To size the layout's budget, the ac bench was run once at tt on that schematic
 with 1 ohm added to the VCC strap of the plus side of stage 2 alone
 (``signoff sim signoff/fixgain.toml ac --corner tt`` on a copy whose second
 stage had that strap at 1.1 ohm).
@@ -26,5 +28,6 @@ stage had that strap at 1.1 ohm).
      - 4.2
 
 One ohm of imbalance on one side of one stage moves the macro's gain by 1.7%.
-The layout test holds each stage's imbalance within 0.05 ohm, which is 0.08%
-a stage by the same slope.
+The layout test holds each side's imbalance within 0.05 ohm, which is 0.08%
+a stage by the same slope. The drawn macro reads +0.0066 ohm on every side of
+every stage (``make layout``).

@@ -3,19 +3,28 @@
 import json
 import pathlib
 import sys
+import tomllib
 
 BEGIN = "<!-- results:begin -->"
 END = "<!-- results:end -->"
 
 
-def table_text(run_folder):
+def source_text(config):
+    """What the run simulated: the extracted macro where the cell has a layout."""
+    cells = tomllib.loads(config.read_text()).get("cell", [])
+    if cells and all(cell.get("layout") for cell in cells):
+        return ("Every transistor figure is from the extracted layout of the drawn macro "
+                "(capacitance only, as the sign-off extracts it).")
+    return "Every figure is from the schematic with estimated wire loads, since the macro is not drawn yet."
+
+
+def table_text(run_folder, config):
     report = json.loads((run_folder / "report.json").read_text())
     table = (run_folder / "spec" / "table.md").read_text().strip()
     verdict = report["verdict"]
     heading = (
         f"Figures of `signoff run signoff/{report['name']}.toml` (signoff {report['version']}, "
-        f"verdict {verdict}). Every figure is from the schematic with estimated wire loads, "
-        f"since the macro is not drawn yet. "
+        f"verdict {verdict}). {source_text(config)} "
         f"This table is written by `scripts/results_table.py` (`make readme`) from that run."
     )
     rows = ["| Goal or fault | Result | Status |", "|---|---|---|"]
@@ -27,14 +36,14 @@ def table_text(run_folder):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: results_table.py RUN_FOLDER README", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: results_table.py RUN_FOLDER CONFIG README", file=sys.stderr)
         return 2
-    run_folder, readme = pathlib.Path(arguments[1]), pathlib.Path(arguments[2])
+    run_folder, config, readme = (pathlib.Path(argument) for argument in arguments[1:])
     try:
         text = readme.read_text()
-        block = table_text(run_folder)
-    except (OSError, KeyError, ValueError) as error:
+        block = table_text(run_folder, config)
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
     if BEGIN not in text or END not in text:

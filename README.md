@@ -26,6 +26,15 @@ switch and an enable inverter.
  EN   --> bias: reference, power-down switch, EN inverter
 ```
 
+The macro is drawn in KLayout Python from the kit's PCells and takes
+478.60 um by 76.41 um (36570 um2, from `make layout`). Each pair and its
+diode stacks form a common-centroid array of Nx=1 instances, and every strap
+in series with a pair emitter or a diode stack is drawn to the same shape, so
+that the wiring cancels in the gain as the devices do. doc/layout.rst
+describes the drawing and its checks.
+
+![layout](doc/layout.png)
+
 ## Ports
 
 | Port | Direction | Level | Notes |
@@ -72,8 +81,8 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Ever
 ## Using it
 
 The project needs the sign-off command `signoff` on this machine, ngspice 45,
-the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest and
-numpy. `signoff` is the project's sign-off: it runs every bench at the
+KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make
+and Python 3 with pytest and numpy. `signoff` is the project's sign-off: it runs every bench at the
 specification's corners, with a fixed-seed mismatch run, and holds each figure
 to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list,
@@ -83,18 +92,23 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make typical` | the typical corner of every bench on the schematic, then the results table |
-| `make test` | the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
+| `make layout` | draws the macro into build/gds/fixgain.gds with KLayout and prints the strap report |
+| `make typical` | the typical corner of every bench on the extracted macro, then the results table |
+| `make test` | the layout, the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
 
-`make corners` runs every bench at all three corners while designing.
+While designing, `make corners` runs every bench at all three corners,
+`make crossings` runs the shortest benches at the crossings of the supply,
+temperature and device corners, `make straps` checks the strap record of the
+last layout, and `make picture` renders doc/layout.png from the GDS.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | design/ | the blocks, one SPICE subcircuit a file: gain_stage, bias, fixgain |
+| layout/ | the KLayout script of the macro, one module a block, the drawing helpers and the strap solve |
 | benches/ | one ngspice deck per figure family, the shared fixture and the settling measurement |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | unit tests of the project's own measurements, and planted faults |
-| doc/ | design review, design failures, strap budget |
-| scripts/ | the results-table writer |
+| signoff/ | the locked limits, the two configurations (transistor rows, and the drawn macro) and the pending list |
+| tests/ | unit tests of the project's own measurements, the strap test, and planted faults |
+| doc/ | layout, design review, design failures, crossings, strap budget |
+| scripts/ | the results-table writer, the crossings configuration writer, the layout picture |
