@@ -13,22 +13,23 @@ export KLAYOUT_PATH
 all: typical
 
 # typical corner of every bench, on the schematic
-typical:
+typical: layout
 	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 
 # the three corners of every bench, while designing
-corners:
+corners: layout
 	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/corners
 	@cat build/corners/spec/table.md
 
 # the shortest benches once at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	set -e; corners=$$($(PYTHON) scripts/crossings_config.py); \
 	signoff validate build/crossings/fixgain_crossings.toml; \
 	status=0; \
-	signoff sim build/crossings/fixgain_crossings.toml ac powerdown enable --corner $$corners -j 2 --out build/crossings/run || status=$$?; \
+	signoff sim build/crossings/fixgain_crossings.toml ac powerdown enable --corner $$corners -j $(JOBS) --out build/crossings/run || status=$$?; \
 	cat build/crossings/run/spec/table.md; \
+	$(PYTHON) scripts/crossings_table.py build/crossings/fixgain_crossings.toml build/crossings/run/spec/values.csv > build/crossings/table.rst; \
 	exit $$status
 
 # the drawn macro and its strap record
@@ -43,13 +44,13 @@ straps:
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/fixgain.gds doc/layout.png
 
-test: layout unit signoff pending
+test: unit signoff pending
 
-unit:
+unit: layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS); \

@@ -23,14 +23,6 @@ TAP = 1.0
 THICK_OXIDE = (44, 0)
 
 
-class Bias:
-    def __init__(self, cell, width, height, pins):
-        self.cell = cell
-        self.width = width
-        self.height = height
-        self.pins = pins
-
-
 class Device:
     """A placed MOS PCell with its Metal1 strips and gate fingers, left to right."""
 
@@ -165,7 +157,7 @@ def draw(layout):
         "IREF": [("Metal2", iref), ("Metal3", iref_upper)],
         "EN": [("Metal2", en), ("Metal3", en_upper)],
     }
-    return Bias(cell, width, height, pins)
+    return kit.Block(cell, width, height, pins)
 
 
 def wrapper(layout):

@@ -92,14 +92,6 @@ VSS_STRAP_PITCH = 9.5
 SIDE_TIE = 0.5
 
 
-class Stage:
-    def __init__(self, cell, width, height, pins):
-        self.cell = cell
-        self.width = width
-        self.height = height
-        self.pins = pins
-
-
 class Half:
     """Drawing frame of one half of the array: x as in the stage, y from the
     channel centre line outward, so the lower half is the upper one mirrored."""
@@ -432,7 +424,7 @@ def draw(layout, network, name):
     }
     pins.update(draw_tail(cell, layout, network, name, origin, fet_y, centre, width, height))
     kit.box(cell, "prBoundary", 0, 0, width, height)
-    return Stage(cell, width, height, pins)
+    return kit.Block(cell, width, height, pins)
 
 
 def draw_tail(cell, layout, network, name, origin, fet_y, centre, width, height):

@@ -44,6 +44,16 @@ CUT_RULES = {
 GRID = 0.005
 
 
+class Block:
+    """A drawn block: its cell at the origin, its size, and where its nets may be reached."""
+
+    def __init__(self, cell, width, height, pins):
+        self.cell = cell
+        self.width = width
+        self.height = height
+        self.pins = pins
+
+
 def snap(value):
     return round(value / GRID) * GRID
 

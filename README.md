@@ -43,39 +43,39 @@ describes the drawing and its checks.
 | VSS | ground | 0 V | substrate tie |
 | INP, INN | input | CM at VCC - 1.8 V | from a 100 ohm differential source |
 | OUTP, OUTN | output | CM near VCC - 2 VBE | each loaded by 200 fF |
-| IREF | input | 200 uA sunk | reference current, at 0.72 to 0.89 V (figure bias_v of the ac bench, schematic, three corners) |
+| IREF | input | 200 uA sunk | reference current, at 0.72 to 0.88 V (figure bias_v of the ac bench, extracted macro, three corners at 0 to 85 C) |
 | EN | input | VCC-level CMOS | high enables, low is power-down |
 
 ## Results
 
 <!-- results:begin -->
-Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Every figure is from the schematic with estimated wire loads, since the macro is not drawn yet. This table is written by `scripts/results_table.py` (`make readme`) from that run.
+Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Every transistor figure is from the extracted layout of the drawn macro (capacitance only, as the sign-off extracts it). This table is written by `scripts/results_table.py` (`make readme`) from that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8576 | V/V | tt | 7.8576 | 7.8576 | met on the schematic |
-| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7045 | V/V | ss_cold temp=85 | 7.7045 | 7.9207 | met on the schematic |
-| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9207 | V/V | ff_hot temp=0 | 7.7045 | 7.9207 | met on the schematic |
-| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.6285 | V/V | tt, 3sigma of 12 samples | 7.6285 | 8.0817 | met on the schematic |
-| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 8.0817 | V/V | tt, 3sigma of 12 samples | 7.6285 | 8.0817 | met on the schematic |
-| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.054469 | % | tt | 0.054469 | 0.054469 | met on the schematic |
-| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 7.2146 | GHz | ss_cold temp=85 | 7.2146 | 11.859 | met on the schematic |
-| input-referred noise density at 1 GHz from .noise, source resistance noiseless | at most 3 | 1.1274 | nV/rtHz | ff_hot | 1.0771 | 1.1274 | met on the schematic |
-| supply power enabled, reference current included, from a transient | at most 46 | 42.43 | mW | tt | 42.43 | 42.43 | met on the schematic |
-| supply current with EN low, reference current excluded | at most 20 | 8.2723 | uA | ff_hot | 8.2723 | 8.2723 | met on the schematic |
-| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 19.747 | ns | ss_cold | 16.963 | 19.747 | met on the schematic |
-| highest collector-emitter voltage of any HBT, enabled, full signal | at most 1.5 | 1.0804 | V | ff_hot temp=85 vdd=3.6 | 1.0626 | 1.0804 | met on the schematic |
-| highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met on the schematic |
-| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.8042 | V/V | tt | 7.8042 | 7.8042 | met on the schematic |
-| the same transient at every corner | at least 6.24 | 7.7442 | V/V | ss_cold | 7.7442 | 7.8399 | met on the schematic |
+| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8584 | V/V | tt | 7.8584 | 7.8584 | met |
+| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7047 | V/V | ss_cold temp=85 | 7.7047 | 7.9211 | met |
+| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9211 | V/V | ff_hot temp=0 | 7.7047 | 7.9211 | met |
+| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.6756 | V/V | tt, 3sigma of 12 samples | 7.6756 | 8.0571 | met |
+| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 8.0571 | V/V | tt, 3sigma of 12 samples | 7.6756 | 8.0571 | met |
+| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.082969 | % | tt | 0.082969 | 0.082969 | met |
+| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 6.5005 | GHz | ss_cold temp=85 | 6.5005 | 10.561 | met |
+| input-referred noise density at 1 GHz from .noise, source resistance noiseless | at most 3 | 1.1175 | nV/rtHz | ff_hot | 1.0682 | 1.1175 | met |
+| supply power enabled, reference current included, from a transient | at most 46 | 42.478 | mW | tt | 42.478 | 42.478 | met |
+| supply current with EN low, reference current excluded | at most 20 | 8.2739 | uA | ff_hot | 8.2739 | 8.2739 | met |
+| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 19.504 | ns | ss_cold | 17.029 | 19.504 | met |
+| highest collector-emitter voltage of any HBT, enabled, full signal | at most 1.5 | 1.0807 | V | ff_hot temp=85 vdd=3.6 | 1.0629 | 1.0807 | met |
+| highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met |
+| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.7831 | V/V | tt | 7.7831 | 7.7831 | met |
+| the same transient at every corner | at least 6.24 | 7.717 | V/V | ss_cold | 7.717 | 7.8239 | met |
 | Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 |  | % |  |  |  | not measured |
 | third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 |  | dBc |  |  |  | not measured (stretch) |
 
 | Goal or fault | Result | Status |
 |---|---|---|
-| gain_spread_low | 0.97083 (at least 0.96) | pass |
-| gain_spread_high | 1.0285 (at most 1.04) | pass |
-| switch_on_en | caught by spec:powerdown_current: 13919.3 uA (at most 20) at ff_hot | pass |
+| gain_spread_low | 0.97674 (at least 0.96) | pass |
+| gain_spread_high | 1.0253 (at most 1.04) | pass |
+| switch_on_en | caught by spec:powerdown_current: 13942.9 uA (at most 20) at ff_hot | pass |
 <!-- results:end -->
 
 ## Using it
