@@ -6,14 +6,22 @@ import sys
 import tomllib
 
 
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    text = " and ".join(parts)
-    return text + (" (information)" if row.get("stretch") else "")
+def bounds(rows):
+    """One figure's limits: the binding rows together, else the information rows."""
+    binding = [row for row in rows if not row.get("stretch")] or rows
+    low = max((row["min"] for row in binding if "min" in row), default=None)
+    high = min((row["max"] for row in binding if "max" in row), default=None)
+    return low, high, binding is rows and any(row.get("stretch") for row in rows)
+
+
+def limit_text(low, high, information):
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    else:
+        text = f"at most {high:g}"
+    return text + (" (information)" if information else "")
 
 
 def netlist_text(netlist, drawn):
@@ -21,25 +29,31 @@ def netlist_text(netlist, drawn):
     return "extracted" if netlist == "configured" and drawn else netlist
 
 
-def status(row, value):
-    met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-    return "met" if met else "missed"
-
-
 def table(config_path, values_path):
     config = tomllib.loads(pathlib.Path(config_path).read_text())
     corners = {corner["name"]: corner for corner in config["corner"]}
     drawn = all(cell.get("layout") for cell in config.get("cell", []))
     rows = {row["name"]: row for row in config["spec"]}
-    lines = []
+    figures = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
             row = rows[record["row"]]
-            corner = corners[record["where"].split()[0]]
-            value = float(record["value"])
-            lines.append((record["where"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-                          f"{row['figure']} ({row['unit']})", f"{value:.4g}", limit_text(row),
-                          status(row, value), netlist_text(record["netlist"], drawn)))
+            key = (record["where"], row["figure"])
+            entry = figures.setdefault(key, {"rows": [], "record": record, "unit": row["unit"]})
+            entry["rows"].append(row)
+            if float(record["value"]) != float(entry["record"]["value"]):
+                raise ValueError(f"{row['figure']} at {record['where']} has two values")
+    lines = []
+    for (where, figure), entry in figures.items():
+        corner = corners[where.split()[0]]
+        value = float(entry["record"]["value"])
+        low, high, information = bounds(entry["rows"])
+        met = (low is None or value >= low) and (high is None or value <= high)
+        lines.append((where, f"{corner['vdd']:g}", f"{corner['temp']:g}", f"{figure} ({entry['unit']})",
+                      f"{value:.4g}", limit_text(low, high, information), "met" if met else "missed",
+                      netlist_text(entry["record"]["netlist"], drawn)))
+    order = [corner for corner in corners]
+    lines.sort(key=lambda line: (order.index(line[0].split()[0]), line[3]))
     header = ("Corner", "Supply (V)", "Temperature (C)", "Figure", "Value", "Limit", "Status", "Netlist")
     widths = [max(len(line[column]) for line in lines + [header]) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)

@@ -78,6 +78,13 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Ever
 | switch_on_en | caught by spec:powerdown_current: 13942.9 uA (at most 20) at ff_hot | pass |
 <!-- results:end -->
 
+The drawn macro has a configuration of its own, `signoff/fixgain_layout.toml`.
+Its last `signoff run` read SIGNOFF PASS: zero DRC errors, an LVS match, an
+area of 36570 um2, the bandwidth row met on the extracted netlist with
+6.50 GHz at worst (ss, 3.0 V, 85 C), and the planted strap fault caught by the
+strap check. The model rows stay open in `signoff/pending` until the
+Verilog-A model is built.
+
 ## Using it
 
 The project needs the sign-off command `signoff` on this machine, ngspice 45,
