@@ -79,8 +79,8 @@ output verticals), which brought the inner nets to 93 to 94 fF, within the
 50 fF budget. With 78 fF against about 30 fF of pair base-collector
 capacitance the input capacitance of each pair stays positive, and the hand
 runs showed no gain above the 1 GHz value at ss, 3.0 V, 85 C or at ff, 3.6 V,
-0 C. The last line of the table is ``signoff sim signoff/fixgain.toml ac
---corner ss_cold`` on the committed layout.
+0 C. The last line of the table is the bandwidth row of ``signoff run
+signoff/fixgain.toml`` on the committed layout.
 
 Dummy HBTs with every terminal on one net
 -----------------------------------------

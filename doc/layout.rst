@@ -95,7 +95,8 @@ One stage was drawn and extracted on its own first, in a wrapper cell through
 ``signoff extract``, and its nets were measured against the wiring budget
 before the rest was drawn. The figures below are the totals of every
 capacitor on each net, couplings counted in full, from the netlist that
-``signoff extract`` writes for the whole macro (``build/extracted/fixgain.spice``).
+``signoff extract signoff/fixgain_layout.toml fixgain`` writes for the whole
+macro (``build/extracted/fixgain.spice``).
 
 ================  =========  ===================  ==========  ======
 Net               Extracted  Schematic estimate   Difference  Budget
