@@ -12,7 +12,7 @@ export KLAYOUT_PATH
 
 all: typical
 
-# typical corner of every bench, on the schematic
+# typical corner of every bench, on the extracted macro
 typical: layout
 	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md

@@ -72,12 +72,16 @@ neutralisation MIM 7.2 um, 78 fF (hand run)       6.40 GHz
 MIM 7.2 um and the stage wiring redrawn           6.50 GHz
 ================================================  ==========
 
-More tail current would have left 0.6 mW of the 46 mW power row, so the
-neutralisation was raised instead. The stage wiring was redrawn at the same
+Tails at 4.5 mA would draw about 45.4 mW at typical, which leaves 0.6 mW of
+the 46 mW power row (the power bench's 42.48 mW scaled by hand from 12.8 to
+13.7 mA of supply current, not simulated), so the neutralisation was raised
+instead. The stage wiring was redrawn at the same
 time (lines of the two sides on different metals, the capacitors between the
 output verticals), which brought the inner nets to 93 to 94 fF, within the
 50 fF budget. With 78 fF against about 30 fF of pair base-collector
-capacitance the input capacitance of each pair stays positive, and the hand
+capacitance the input capacitance of each pair stays positive by a hand
+estimate (three times the base-collector charge against the cross-coupled
+78 fF at a stage gain of 2), and the hand
 runs showed no gain above the 1 GHz value at ss, 3.0 V, 85 C or at ff, 3.6 V,
 0 C. The last line of the table is the bandwidth row of ``signoff run
 signoff/fixgain.toml`` on the committed layout.
