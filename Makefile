@@ -3,22 +3,22 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac ac_tail noise power powerdown enable tran
+BENCHES := ac ac_tail noise power powerdown enable tran model model_hd3
 JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all typical corners crossings layout straps picture test unit signoff pending readme clean
+.PHONY: all typical corners crossings layout model straps picture records test unit signoff pending readme datasheet clean
 
 all: typical
 
 # typical corner of every bench, on the extracted macro
-typical: layout
+typical: layout model
 	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
 
 # the three corners of every bench, while designing
-corners: layout
+corners: layout model
 	signoff sim signoff/fixgain.toml $(BENCHES) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/corners
 	@cat build/corners/spec/table.md
 
@@ -32,10 +32,36 @@ crossings: layout
 	$(PYTHON) scripts/crossings_table.py build/crossings/fixgain_crossings.toml build/crossings/run/spec/values.csv > build/crossings/table.rst; \
 	exit $$status
 
+# Long records, outside CI: the step and frequency response of the extracted
+# macro, and the model's gain against temperature and tail current and its HD3
+# against amplitude. The model's temperature plot takes its transistor points
+# from the last whole sign-off run (make signoff).
+records: layout model
+	set -e; arguments=$$($(PYTHON) scripts/records_config.py); \
+	signoff validate build/records/fixgain_records.toml; \
+	status=0; \
+	signoff sim build/records/fixgain_records.toml $$arguments -j 3 --out build/records/run || status=$$?; \
+	cat build/records/run/spec/table.md; \
+	$(PYTHON) scripts/plot_records.py build/records/fixgain_records.toml build/records/run doc || status=$$?; \
+	$(PYTHON) scripts/plot_model_records.py build/records/run build/signoff/fixgain/spec/values.csv doc || status=$$?; \
+	exit $$status
+
 # the drawn macro and its strap record
+# The kit's PCell library writes its preprocessed modules into TMPDIR under
+# fixed names, so two builds at once (the planted faults) each get their own.
 layout:
 	@mkdir -p build/gds
-	klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain.gds -rd record=build/gds/fixgain_straps.json
+	@scratch=$$(mktemp -d); \
+	echo "klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain.gds -rd record=build/gds/fixgain_straps.json"; \
+	TMPDIR=$$scratch klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain.gds -rd record=build/gds/fixgain_straps.json; \
+	status=$$?; rm -rf $$scratch; exit $$status
+
+# the Verilog-A model, for ngspice through OSDI
+model: build/model/fixgain.osdi
+
+build/model/fixgain.osdi: model/fixgain.va
+	@mkdir -p build/model
+	openvaf model/fixgain.va -o $@
 
 # load wiring against twice the emitter wiring, every stage and side
 straps:
@@ -46,11 +72,11 @@ picture: layout
 
 test: unit signoff pending
 
-unit: layout
+unit: layout model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS); \
@@ -63,6 +89,10 @@ pending:
 # results table of the last whole run into README.md
 readme:
 	$(PYTHON) scripts/results_table.py build/signoff/fixgain signoff/fixgain.toml README.md
+
+# electrical characteristics of the last whole run into the datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py build/signoff/fixgain fixgain doc/datasheet.rst
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-fixgain ac: gain at 1 GHz, bandwidth, low-frequency shelf, output offset
+fixgain ac: gain at 1 GHz, bandwidth, output offset
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
@@ -17,13 +17,10 @@ echo "bias_v = $&bias_v"
 ac dec 50 1e6 100e9
 let gain = mag(v(outp) - v(outn))
 meas ac gain_1g find gain at=1e9
-meas ac gain_1m find gain at=1e6
 let g3db = gain_1g / sqrt(2)
 meas ac bw_hz when gain = g3db fall=1 from=1e9
 let bw_ghz = bw_hz / 1e9
-let shelf_pct = 100 * gain_1m / gain_1g
 echo "bw_ghz = $&bw_ghz"
-echo "shelf_pct = $&shelf_pct"
 .endc
 
 .end

@@ -10,6 +10,8 @@ vdiff drive 0 dc 0 sin(0 15.9m 1e9)
 
 .control
 set num_threads=1
+set nfreqs=16
+set fourgridsize=2000
 save v(sp) v(sn) v(outp) v(outn) v(vce_all)
 tran 2p 8n 0 2p
 
@@ -19,6 +21,8 @@ let vsource = v(sp) - v(sn)
 fourier 250e6 vout vsource
 let gain_1g = fourier11[1][4] / fourier12[1][4]
 echo "gain_1g = $&gain_1g"
+let hd3_dbc = 20 * log10(fourier11[1][12] / fourier11[1][4])
+echo "hd3_dbc = $&hd3_dbc"
 
 meas tran vce_max max v(vce_all)
 .endc

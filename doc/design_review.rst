@@ -57,20 +57,23 @@ runs themselves are listed after the table with the same treatment.
      - The thermal pole near 30 MHz puts a shelf under the band, and a 10 MHz
        reference would read -3 dB too low
      - minor
-     - Bandwidth taken against the 1 GHz gain; the ac bench prints the shelf
-     - row bandwidth, figure ac.shelf_pct
+     - Bandwidth taken against the 1 GHz gain; the model bench prints the
+       shelf, and the step record of ``make records`` measures it on the
+       extracted macro, since ngspice's AC runs reverse the thermal part
+       (design failures, thermal shelf reversed)
+     - row bandwidth, figure model.shelf_model_pct
    * - 7
      - A model whose pair and load share one fitted resistance gives 8 alpha
        cubed whatever is fitted
      - minor
      - Pair and diode resistances fitted apart; the 1 GHz gain is never fitted
-     - row model_agreement and a planted fault that moves a model figure,
-       both pending with the model
+     - row model_agreement (0.18% at worst) and the planted fault
+       pair_fourteen
    * - 8
      - Kind models runs no DRC or LVS on the drawn macro
      - not a fault
      - The drawn macro gets its own configuration of kind analog
-     - pending with the layout
+     - signoff/fixgain_layout.toml
    * - 9
      - One KLayout-PCell npn13G2 with Nx=2 through ``signoff extract``: one
        emitter found unconnected and the match fails, while Nx=1 matches
@@ -99,15 +102,19 @@ runs themselves are listed after the table with the same treatment.
      - A pair of 14 instances against diodes of 16 drops the macro to about
        7.44 V/V and fails no row, and a refitted model follows it
      - serious
-     - A goal on the fitted diode path over the pair path, with the model
-     - pending with the model and its planted fault
+     - The model bench prints the fitted diode resistance over the pair's
+       emitter-path resistance, held to 0.98 to 1.02 by two rows and two
+       goals; fitted over a current sweep
+     - planted fault pair_fourteen, caught at a ratio of 0.877
    * - 13
      - A model without the moving pole of the starved side reads better than
        -40 dBc at 250 mVppd and 1 GHz while the transistors give about
        -31 dBc
      - minor
      - The tran bench prints the transistors' HD3 and the model is held to it
-     - pending with the model
+       within 3 dB at tt; the model carries every node capacitance and the
+       diffusion charge
+     - goal hd3_model_error_db
    * - 14
      - One stage's mid strap cut from eight Via1 cuts to one moves the stage
        by 14% on silicon, yet LVS matches and the C-only extraction shows

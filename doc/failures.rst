@@ -108,3 +108,76 @@ beside the right-hand dummy column, just past the end of the supply rail.
 ``signoff extract`` found the six right-hand dummies of each stage with their
 collectors on a net of their own, and LVS failed. The rail now runs over the
 riser at that end.
+
+Thermal shelf reversed in small-signal runs
+-------------------------------------------
+
+The first fit read each device's thermal step from its emitter impedance in an
+AC sweep. At tt the pair device (sixteen npn13G2 at 1.8 mA) read 17.72 ohm at
+10 kHz and 17.15 ohm at 300 MHz, so heating seemed to raise the impedance, and
+the thermal resistance came out negative. The same device in a DC sweep gave
+16.58 ohm, and a 1% current step in a transient gave 16.99 ohm after 2 ns and
+16.51 ohm after 100 ns. Heating lowers VBE at a fixed current, so the DC and
+transient runs are right and ngspice's AC analysis of the kit's VBIC card
+carries the thermal part with its sign reversed. The fit now reads the
+electrical resistance at 300 MHz, where the thermal part has died out, the
+shelf from the DC sweep and the thermal time from the step. The thermal
+resistance it returns at tt, 707 K/W, is the card's 11350 K/W for one Nx=1
+instance shared by sixteen. The ac bench's shelf figure came from the same AC
+analysis and read 100.8% at tt, so the ac bench no longer prints it. A 4 mV step held for 100 ns on the extracted
+macro (``make records``) gives the low-frequency gain as 100.02% of the
+1 GHz gain at tt, and the model's AC runs give 99.90%; the two agree within
+0.15% at every corner. The model bench prints the model's figure and the
+transistors' AC figure as shelf_model_pct and shelf_transistors_ac_pct.
+
+Model operating point stalled by the input wiring
+-------------------------------------------------
+
+The three-stage model module first put its input wiring capacitance ahead of
+the stages in the analog block. With those two lines first, ngspice could not
+find the operating point from gmin stepping, source stepping or the transient
+fallback, even with the capacitance set to zero, while three single-stage
+modules in cascade solved at once. Moved after the stages, the same lines
+solve. The cause inside OpenVAF's build was not traced. The junctions also
+limit their voltage from one Newton step to the next ($limit with pnjlim), and
+the tail current source needs 20 mV of headroom before it delivers, so a
+solver starting from zero bias can't drive a tail node far below ground.
+
+Pair capacitance not seen from the emitter
+------------------------------------------
+
+The first fit read the pair's charge from its emitter impedance at 3 GHz. The
+capacitance read that way fell from 46 fF to 25 fF as the current rose from
+0.35 mA to 3.8 mA, which no depletion and diffusion charge can give, so the
+fit clipped the transit time to zero. Driven from the base with the emitter
+held, the same device reads 78 fF to 100 fF over the same currents, less the
+30 fF of Cbc, a depletion charge of 46 fF and a transit time of 0.34 ps at tt
+once the emitter-path resistance is taken out. The pair's charge is now fitted
+from the base side. The diodes' charge is still read from their terminal
+impedance at 2 GHz, which is the two-terminal quantity the load presents.
+
+Third harmonic at 250 mVppd
+---------------------------
+
+The specification's stretch row asks for -40 dBc at 250 mVppd and 1 GHz from
+the model. The fitted model reads -28.4 dBc at tt and the tran bench reads
+-29.5 dBc from the extracted macro. At that swing the last pair carries
+between 17% and 183% of its tail current whatever the tail is, and the
+starved side's diodes drive the fixed 200 fF load, the wiring and the next
+nodes. Three changes were tried in the model at tt (model/fit.py's tt fit of
+the extracted macro, hand runs of the model deck): the tails 10% higher, which
+is about what the power row leaves, gave -29.4 dBc; the drawn wiring removed
+from every net, more than any layout could give, gave -30.6 dBc; the tails
+50% higher, past the power row, gave -33.0 dBc. None comes near -40 dBc, so
+the stretch row stays missed and is printed as a miss. The model reads
+-38 dBc at 150 mVppd and -46 dBc at 100 mVppd at tt.
+
+Two layout builds at once
+-------------------------
+
+With a second planted fault that rebuilds the layout, the sign-off built two
+patched copies at the same time, and one stopped with the kit reporting no
+PCell nmosHV. The kit's PCell library writes each preprocessed PCell module to
+a file of fixed name in TMPDIR and deletes it after loading, so one build
+removed the other's file. ``make layout`` now gives KLayout a scratch TMPDIR
+of its own.

@@ -10,11 +10,14 @@ END = "<!-- results:end -->"
 
 
 def source_text(config):
-    """What the run simulated: the extracted macro where the cell has a layout."""
+    """What the run simulated: the extracted macro where the macro has a layout."""
     cells = tomllib.loads(config.read_text()).get("cell", [])
-    if cells and all(cell.get("layout") for cell in cells):
+    macro = [cell for cell in cells if cell.get("name") == "fixgain"]
+    if macro and macro[0].get("layout"):
         return ("Every transistor figure is from the extracted layout of the drawn macro "
-                "(capacitance only, as the sign-off extracts it).")
+                "(capacitance only, as the sign-off extracts it). The model rows are from the "
+                "Verilog-A model, fitted at each corner from the gain stage's schematic devices "
+                "and the extracted wiring, and compared with the extracted macro.")
     return "Every figure is from the schematic with estimated wire loads, since the macro is not drawn yet."
 
 

@@ -1,0 +1,288 @@
+fixgain datasheet
+=================
+
+fixgain is a fixed-gain differential post-amplifier for the receive lane of
+an optical link, a hard macro in IHP SG13G2. It gives about 7.9 V/V (18 dB)
+with more than 6 GHz of bandwidth and holds that gain without feedback, so it
+adds no loop of its own inside the lane's equaliser and AGC loops.
+
+Three DC-coupled stages are cascaded. Each is an npn13G2 differential pair
+whose collectors are each loaded by two diode-connected npn13G2 of the same
+size in series, so the stage gain is the diode count (2) and follows neither
+the tail current nor the temperature. The tails are sg13_hv NMOS current
+sources, mirrored 1:21 from the reference current, and EN switches them off.
+Each output sits two VBE below VCC, where the next stage's input wants it.
+
+Ports
+-----
+
+======  =========  ====================  ==============================================
+Port    Direction  Level                 Notes
+======  =========  ====================  ==============================================
+VCC     supply     3.0 to 3.6 V          the macro's only supply
+VSS     ground     0 V                   substrate tie
+INP     input      CM at VCC - 1.8 V     DC-coupled, 100 ohm differential source
+INN     input      CM at VCC - 1.8 V
+OUTP    output     CM near VCC - 2 VBE   each loaded by 200 fF
+OUTN    output     CM near VCC - 2 VBE
+IREF    input      200 uA sunk           reference current into the mirror
+EN      input      0 V or VCC            high enables, low powers down
+======  =========  ====================  ==============================================
+
+Operating conditions
+--------------------
+
+================================  ==============================
+Condition                         Range
+================================  ==============================
+Supply VCC                        3.0 V to 3.6 V
+Temperature                       0 C to 85 C
+Reference current into IREF       200 uA from a current source
+Input common mode                 VCC - 1.8 V
+Source                            100 ohm differential
+Load on each output               200 fF
+================================  ==============================
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (3.3 V, 27 C), ss_cold (ss MOS, 3.0 V, 0 C, slow passives
+and HBTs) and ff_hot (ff MOS, 3.6 V, 85 C, fast passives and HBTs), and the
+gain and bandwidth rows also run each corner at 0, 27 and 85 C. The mismatch
+run draws 12 fixed seeds at tt.
+
+.. electrical:begin
+
+Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), written by scripts/datasheet_table.py (``make datasheet``). Extracted means the extracted layout of the drawn macro, model the Verilog-A model fitted at the same corner. Typical is tt at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Differential gain at 1 GHz
+     - every corner, 0 to 85 C
+     - 7.705
+     - 7.858
+     - 7.921
+     - V/V
+     - extracted
+   * - Gain under mismatch, mean ± 3 sigma
+     - tt, 12 seeds
+     - 7.676
+     - 
+     - 8.057
+     - V/V
+     - extracted
+   * - Gain change, tails at 80% and 120%
+     - tt
+     - 
+     - 0.08297
+     - 
+     - %
+     - extracted
+   * - -3 dB bandwidth, against the 1 GHz gain
+     - every corner, 0 to 85 C
+     - 6.5
+     - 8.539
+     - 10.56
+     - GHz
+     - extracted
+   * - Input noise density at 1 GHz
+     - source noiseless, every corner
+     - 1.068
+     - 1.068
+     - 1.117
+     - nV/rtHz
+     - extracted
+   * - Supply power, IREF included
+     - tt
+     - 
+     - 42.48
+     - 
+     - mW
+     - extracted
+   * - Supply current with EN low, IREF excluded
+     - ff_hot, 3.6 V, 85 C
+     - 
+     - 
+     - 8.274
+     - uA
+     - extracted
+   * - Settling after EN rises, to 1% of the 1 GHz gain
+     - every corner
+     - 17.03
+     - 18.25
+     - 19.5
+     - ns
+     - extracted
+   * - Highest VCE, enabled, 250 mVppd out
+     - every corner at 3.6 V, 85 C
+     - 
+     - 
+     - 1.081
+     - V
+     - extracted
+   * - Highest VCE, EN low
+     - every corner at 3.6 V, 85 C
+     - 
+     - 
+     - 1.316
+     - V
+     - extracted
+   * - Gain at 250 mVppd output, transient
+     - every corner
+     - 7.717
+     - 7.783
+     - 7.824
+     - V/V
+     - extracted
+   * - HD3 at 250 mVppd output, 1 GHz
+     - tt, transient
+     - 
+     - -29.45
+     - 
+     - dBc
+     - extracted
+   * - HD3 at 250 mVppd output, 1 GHz
+     - every corner
+     - -30.74
+     - -28.4
+     - -26.88
+     - dBc
+     - model
+   * - Model gain error at 1 GHz
+     - every corner, against the extracted macro
+     - 
+     - 0.1424
+     - 0.1799
+     - %
+     - model
+   * - 1 MHz gain over the 1 GHz gain
+     - every corner
+     - 99.77
+     - 99.9
+     - 100.3
+     - %
+     - model
+   * - Output offset, mean ± 3 sigma
+     - tt, 12 seeds
+     - -32.22
+     - 5.563
+     - 43.35
+     - mV
+     - extracted
+   * - IREF pin voltage at 200 uA
+     - every corner, 0 to 85 C
+     - 0.7207
+     - 0.8079
+     - 0.8811
+     - V
+     - extracted
+
+.. electrical:end
+
+Curves
+------
+
+The frequency response of the extracted macro at the three corners. The
+bandwidth is read against the 1 GHz gain, since the gain below the thermal
+poles of the devices differs from it slightly (see below).
+
+.. image:: frequency_response.png
+
+The response to a 4 mV differential step at the source, from the extracted
+macro. The cross-coupled neutralisation capacitors are a local positive
+feedback, and they leave about 1% of overshoot.
+
+.. image:: step_response.png
+
+The gain at 1 GHz against temperature, from the model refitted every 5 C at
+each corner, with the extracted macro's points of the sign-off run beside it.
+The gain falls by 0.5% to 1.5% from 0 to 85 C, and the refitted model
+follows the transistor points within 0.25%.
+
+.. image:: gain_temperature.png
+
+The gain at 1 GHz against the tail current from 50% to 150% of nominal, from
+the model.
+
+.. image:: gain_tail.png
+
+The third harmonic at 1 GHz against the output amplitude, from the model. At
+250 mVppd the last pair swings its current between about 17% and 183% of
+nominal, and the starved side's diodes work against the fixed output
+capacitance. The specification's stretch figure of -40 dBc at 250 mVppd is
+missed at every corner, by the transistors too (the tran bench reads about
+-29 dBc at tt). The model reaches -40 dBc near 140 mVppd at tt.
+
+.. image:: hd3_amplitude.png
+
+Each plot is written by ``make records`` (scripts/plot_records.py and
+scripts/plot_model_records.py), and their summaries are in doc/records/.
+
+Low-frequency shelf
+-------------------
+
+Every device heats with its own current, with a thermal time constant of
+about 8 ns (a pole near 20 MHz). Below that the pair and the diodes heat
+differently with the signal, and the low-frequency gain moves away from the
+1 GHz gain. A 4 mV step held for 100 ns on the extracted macro (``make
+records``, doc/records/shelf.csv) gives a low-frequency gain of 100.02% of the
+1 GHz gain at tt, 99.90% at ss_cold and 100.41% at ff_hot. The model's AC
+runs give 99.90%, 99.77% and 100.33% (the 1 MHz row of the table). In the
+step itself the output settles from 0.35% above its final value at tt (0.51%
+at ss_cold) 1 ns after the edge, with the thermal time constant.
+
+.. image:: shelf.png
+
+ngspice's small-signal analysis of the kit's HBT card reverses the sign of
+the thermal part, so an AC run of the transistors reads the shelf wrongly
+(0.8% above the 1 GHz gain at tt); the design failure notes give the runs.
+
+Output offset
+-------------
+
+The macro has no trim. Its output offset comes from the mismatch of the pairs
+and the diode loads, amplified by the stages after them (8, 4 and 2 for the
+three stages). The electrical characteristics give the mean and 3 sigma of the
+differential output offset over the mismatch run. A following stage that is
+DC-coupled must take this offset.
+
+Using the macro
+---------------
+
+Sink 200 uA into IREF from a current source. The IREF pin is the gate line of
+every tail, so it must carry nothing else, and the tails scale with it (the
+gain moves by well under 1% for 20% of tail current). Drive EN from a
+VCC-level CMOS output. With EN low the tails are off and the supply current
+falls to under 10 uA. After EN rises the gain settles within 20 ns.
+
+Drive the inputs DC-coupled at VCC - 1.8 V from a differential source of about
+100 ohm. The outputs sit two VBE below VCC, about VCC - 1.6 V, which is the
+input level of a following stage of the same kind. Each output is meant to
+drive about 200 fF. More load lowers the bandwidth, and the third harmonic at
+a given swing grows with it.
+
+Model
+-----
+
+model/fixgain.va is a Verilog-A model of the macro for lane-level
+simulation (``make model`` compiles it for ngspice). Its parameters are
+printed as fit_* figures by the sign-off bench model at each corner, and it
+agrees with the extracted macro on the 1 GHz gain within 0.18% and on the
+bandwidth within 0.2 GHz. doc/model.rst describes it.
+
+Layout
+------
+
+The macro is 478.60 um by 76.41 um (36570 um2). Inputs are on the left edge,
+outputs on the right edge, and the supply, ground, IREF and EN pins at the
+lower left. doc/layout.rst describes the drawing and lists every pin.
+
+.. image:: layout.png

@@ -1,0 +1,199 @@
+"""Write the datasheet's electrical characteristics from a whole sign-off run."""
+
+import csv
+import json
+import math
+import pathlib
+import re
+import sys
+
+BEGIN = ".. electrical:begin"
+END = ".. electrical:end"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# label, conditions, (row for minimum, row for typical, row for maximum), unit, source
+ROWS = [
+    ("Differential gain at 1 GHz", "every corner, 0 to 85 C",
+     ("gain_1g_low", "gain_1g", "gain_1g_high"), "V/V", "extracted"),
+    ("Gain under mismatch, mean ± 3 sigma", "tt, 12 seeds",
+     ("gain_1g_mismatch_low", None, "gain_1g_mismatch_high"), "V/V", "extracted"),
+    ("Gain change, tails at 80% and 120%", "tt",
+     (None, "gain_tail_sensitivity", None), "%", "extracted"),
+    ("-3 dB bandwidth, against the 1 GHz gain", "every corner, 0 to 85 C",
+     ("bandwidth", "bandwidth", "bandwidth"), "GHz", "extracted"),
+    ("Input noise density at 1 GHz", "source noiseless, every corner",
+     ("noise_1g", "noise_1g", "noise_1g"), "nV/rtHz", "extracted"),
+    ("Supply power, IREF included", "tt",
+     (None, "power", None), "mW", "extracted"),
+    ("Supply current with EN low, IREF excluded", "ff_hot, 3.6 V, 85 C",
+     (None, None, "powerdown_current"), "uA", "extracted"),
+    ("Settling after EN rises, to 1% of the 1 GHz gain", "every corner",
+     ("enable_settle", "enable_settle", "enable_settle"), "ns", "extracted"),
+    ("Highest VCE, enabled, 250 mVppd out", "every corner at 3.6 V, 85 C",
+     (None, None, "vce_max"), "V", "extracted"),
+    ("Highest VCE, EN low", "every corner at 3.6 V, 85 C",
+     (None, None, "vce_max_powerdown"), "V", "extracted"),
+    ("Gain at 250 mVppd output, transient", "every corner",
+     ("function", "function_tt", "function"), "V/V", "extracted"),
+    ("HD3 at 250 mVppd output, 1 GHz", "tt, transient",
+     (None, "hd3_transistors_tt", None), "dBc", "extracted"),
+    ("HD3 at 250 mVppd output, 1 GHz", "every corner",
+     ("hd3", "hd3", "hd3"), "dBc", "model"),
+    ("Model gain error at 1 GHz", "every corner, against the extracted macro",
+     (None, "model_agreement", "model_agreement"), "%", "model"),
+]
+
+
+class DataError(Exception):
+    pass
+
+
+def read_values(path):
+    """Rows of signoff's values.csv as {row: [(where, value)]}."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise DataError(f"{path} has no header row,where,value")
+            rows = {}
+            for line in reader:
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise DataError(f"{path}: unreadable value {line['value']!r} of {line['row']}")
+                if not math.isfinite(value):
+                    raise DataError(f"{path}: {line['row']} is {value}")
+                rows.setdefault(line["row"], []).append((line["where"], value))
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}")
+    return rows
+
+
+def typical(entries):
+    """The value at tt, 27 C: where reads 'tt' or 'tt temp=27'."""
+    chosen = [value for where, value in entries if where in ("tt", "tt temp=27")]
+    if len(chosen) != 1:
+        raise DataError(f"{len(chosen)} typical values among {len(entries)}")
+    return chosen[0]
+
+
+def pick(rows, name, kind):
+    if name is None:
+        return None
+    if name not in rows:
+        raise DataError(f"the run has no row {name}")
+    values = [value for _, value in rows[name]]
+    if kind == "min":
+        return min(values)
+    if kind == "max":
+        return max(values)
+    return typical(rows[name])
+
+
+def mean_sigma(values):
+    """Mean and sample standard deviation."""
+    if len(values) < 2:
+        raise DataError(f"a spread needs two or more values, not {len(values)}")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma
+
+
+def log_figure(path, name):
+    """One figure that a run printed as 'name = value'."""
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise DataError(f"{path} prints {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DataError(f"{path}: {name} = {found[0]}")
+    if not math.isfinite(value):
+        raise DataError(f"{path}: {name} = {value}")
+    return value
+
+
+def run_figures(run, bench, folders, name, log):
+    folders = sorted(folders)
+    if not folders:
+        raise DataError(f"{run} holds no runs of bench {bench}")
+    return [log_figure(pathlib.Path(run) / "spec" / bench / folder / log, name) for folder in folders]
+
+
+def extra_rows(run):
+    """Figures the benches print beside their rows: shelf, offset, IREF voltage."""
+    spec = pathlib.Path(run) / "spec"
+    shelf = {corner: log_figure(spec / "model" / corner / "command.log", "shelf_model_pct") for corner in CORNERS}
+    samples = [path.name for path in (spec / "ac").glob("tt_sample_*")]
+    offsets = run_figures(run, "ac", samples, "offset_mv", "run.log")
+    mean, sigma = mean_sigma(offsets)
+    places = [path.name for path in (spec / "ac").iterdir() if "sample" not in path.name] if (spec / "ac").is_dir() else []
+    bias = run_figures(run, "ac", places, "bias_v", "run.log")
+    typical_bias = log_figure(spec / "ac" / "tt" / "run.log", "bias_v") if (spec / "ac" / "tt").is_dir() else None
+    return [
+        ("1 MHz gain over the 1 GHz gain", "every corner", min(shelf.values()), shelf["tt"], max(shelf.values()),
+         "%", "model"),
+        (f"Output offset, mean ± 3 sigma", f"tt, {len(offsets)} seeds", mean - 3 * sigma, mean, mean + 3 * sigma,
+         "mV", "extracted"),
+        ("IREF pin voltage at 200 uA", "every corner, 0 to 85 C", min(bias), typical_bias, max(bias), "V", "extracted"),
+    ]
+
+
+def number(value):
+    if value is None:
+        return ""
+    return f"{value:.4g}"
+
+
+def table_text(run, config_name):
+    run = pathlib.Path(run)
+    rows = read_values(run / "spec" / "values.csv")
+    try:
+        report = json.loads((run / "report.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DataError(f"cannot read {run / 'report.json'}: {error}")
+    lines = []
+    for label, conditions, (low, middle, high), unit, source in ROWS:
+        lines.append((label, conditions, pick(rows, low, "min"), pick(rows, middle, "typ"),
+                      pick(rows, high, "max"), unit, source))
+    lines += extra_rows(run)
+
+    heading = (f"Figures of ``signoff run signoff/{config_name}.toml`` (signoff {report.get('version', '?')}, "
+               f"verdict {report.get('verdict', '?')}), written by scripts/datasheet_table.py "
+               f"(``make datasheet``). Extracted means the extracted layout of the drawn macro, model the "
+               f"Verilog-A model fitted at the same corner. Typical is tt at 27 C.")
+    table = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
+             "     - Source"]
+    for label, conditions, low, middle, high, unit, source in lines:
+        table += [f"   * - {label}", f"     - {conditions}", f"     - {number(low)}", f"     - {number(middle)}",
+                  f"     - {number(high)}", f"     - {unit}", f"     - {source}"]
+    return heading + "\n\n" + "\n".join(table) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: datasheet_table.py RUN_FOLDER CONFIG_NAME DATASHEET", file=sys.stderr)
+        return 2
+    run, config_name, datasheet = arguments
+    try:
+        text = pathlib.Path(datasheet).read_text()
+        block = table_text(run, config_name)
+    except (OSError, DataError) as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    if BEGIN not in text or END not in text:
+        print(f"datasheet_table: {datasheet} has no table markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    pathlib.Path(datasheet).write_text(f"{head}{BEGIN}\n\n{block}\n{END}{tail}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -49,7 +49,7 @@ describes the drawing and its checks.
 ## Results
 
 <!-- results:begin -->
-Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Every transistor figure is from the extracted layout of the drawn macro (capacitance only, as the sign-off extracts it). This table is written by `scripts/results_table.py` (`make readme`) from that run.
+Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict PASS). Every transistor figure is from the extracted layout of the drawn macro (capacitance only, as the sign-off extracts it). The model rows are from the Verilog-A model, fitted at each corner from the gain stage's schematic devices and the extracted wiring, and compared with the extracted macro. This table is written by `scripts/results_table.py` (`make readme`) from that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,13 +68,21 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Ever
 | highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met |
 | whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.7831 | V/V | tt | 7.7831 | 7.7831 | met |
 | the same transient at every corner | at least 6.24 | 7.717 | V/V | ss_cold | 7.717 | 7.8239 | met |
-| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 |  | % |  |  |  | not measured |
-| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 |  | dBc |  |  |  | not measured (stretch) |
+| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.17988 | % | ff_hot | 0.12412 | 0.17988 | met on the schematic |
+| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -26.881 | dBc | ss_cold | -30.741 | -26.881 | missed on the schematic (stretch) |
+| fitted diode series resistance over the pair's emitter-path resistance, lowest corner | at least 0.98 | 1 | ohm/ohm | tt | 1 | 1 | met on the schematic |
+| fitted diode series resistance over the pair's emitter-path resistance, highest corner | at most 1.02 | 1 | ohm/ohm | tt | 1 | 1 | met on the schematic |
+| third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.45 | dBc | tt | -29.45 | -29.45 | missed (stretch) |
+| the model's third harmonic at typical, for goal hd3_model_error_db | at most -40 | -28.399 | dBc | tt | -28.399 | -28.399 | missed on the schematic (stretch) |
 
 | Goal or fault | Result | Status |
 |---|---|---|
 | gain_spread_low | 0.97674 (at least 0.96) | pass |
 | gain_spread_high | 1.0253 (at most 1.04) | pass |
+| resistance_ratio_low | 1 (at least 0.98) | pass |
+| resistance_ratio_high | 1 (at most 1.02) | pass |
+| hd3_model_error_db | 1.0516 (at most 3) | pass |
+| pair_fourteen | caught by spec:resistance_ratio_low: 0.876684 ohm/ohm (at least 0.98) at ss_cold; 3 values from 0.87668 to 0.87825, 3 outside | pass |
 | switch_on_en | caught by spec:powerdown_current: 13942.9 uA (at most 20) at ff_hot | pass |
 <!-- results:end -->
 
@@ -82,14 +90,39 @@ The drawn macro has a configuration of its own, `signoff/fixgain_layout.toml`.
 Its last `signoff run` read SIGNOFF PASS: zero DRC errors, an LVS match, an
 area of 36570 um2, the bandwidth row met on the extracted netlist with
 6.50 GHz at worst (ss, 3.0 V, 85 C), and the planted strap fault caught by the
-strap check. The model rows stay open in `signoff/pending` until the
-Verilog-A model is built.
+strap check.
+
+## Model
+
+model/fixgain.va is a Verilog-A model of the macro for OpenVAF: three stages,
+each a pair of exponential junctions on a shared tail with an emitter-path
+resistance, loaded on each side by two diodes with their own resistance, with
+the node and wiring capacitances, beta and a thermal network for every device.
+The sign-off bench `model` fits it at each corner from DC, small-signal and
+step runs of the gain stage's devices and the extracted wiring, then holds its
+1 GHz gain against the extracted macro (row model_agreement). The fitted diode
+resistance over the pair's emitter-path resistance is held within 2% of 1,
+since the technique rests on it, and the planted fault pair_fourteen (a pair
+device of fourteen instances against diodes of sixteen) is caught there. The
+model's third harmonic is held within 3 dB of the transistors' at tt. The
+stretch row hd3 is missed, and by the transistors at tt too, so it stays
+listed in `signoff/pending`. doc/model.rst gives the equations, the fit and the figures,
+and doc/datasheet.rst the macro's characteristics.
+
+![frequency response](doc/frequency_response.png)
+
+`make records` writes the long records outside CI: the step and frequency
+response of the extracted macro at each corner, and the model's gain against
+temperature and tail current and its third harmonic against amplitude, as
+PNGs in doc/ and summaries in doc/records/. It takes the transistor points of
+the gain-temperature plot from the last `make signoff`, and `make datasheet`
+writes the datasheet's table from that same run.
 
 ## Using it
 
 The project needs the sign-off command `signoff` on this machine, ngspice 45,
-KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make
-and Python 3 with pytest and numpy. `signoff` is the project's sign-off: it runs every bench at the
+KLayout with its Python module, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`,
+GNU make and Python 3 with pytest, numpy and matplotlib. `signoff` is the project's sign-off: it runs every bench at the
 specification's corners, with a fixed-seed mismatch run, and holds each figure
 to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list,
@@ -101,12 +134,15 @@ On a fresh machine:
 |---|---|
 | `make layout` | draws the macro into build/gds/fixgain.gds with KLayout and prints the strap report |
 | `make typical` | the typical corner of every bench on the extracted macro, then the results table |
-| `make test` | the layout, the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
+| `make model` | compiles model/fixgain.va into build/model/fixgain.osdi |
+| `make test` | the layout, the model, the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
 
 While designing, `make corners` runs every bench at all three corners,
 `make crossings` runs the shortest benches at the crossings of the supply,
 temperature and device corners, `make straps` checks the strap record of the
-last layout, and `make picture` renders doc/layout.png from the GDS.
+last layout, and `make picture` renders doc/layout.png from the GDS. After a
+whole `make signoff`, `make records`, `make readme` and `make datasheet`
+rewrite the records, this page's results table and the datasheet's table.
 
 ## Files
 
@@ -114,8 +150,9 @@ last layout, and `make picture` renders doc/layout.png from the GDS.
 |---|---|
 | design/ | the blocks, one SPICE subcircuit a file: gain_stage, bias, fixgain |
 | layout/ | the KLayout script of the macro, one module a block, the drawing helpers and the strap solve |
-| benches/ | one ngspice deck per figure family, the shared fixture and the settling measurement |
+| model/ | the Verilog-A model, its fit and the comparison with the transistors |
+| benches/ | one ngspice deck per figure family, the shared fixture, the settling measurement, the model benches and the record benches |
 | signoff/ | the locked limits, the two configurations (transistor rows, and the drawn macro) and the pending list |
-| tests/ | unit tests of the project's own measurements, the strap test, and planted faults |
-| doc/ | layout, design review, design failures, crossings, strap budget |
-| scripts/ | the results-table writer, the crossings configuration writer, the layout picture |
+| tests/ | unit tests of the project's own measurements and the model's fit, the strap test, and planted faults |
+| doc/ | datasheet, model, layout, design review, design failures, crossings, strap budget, the plots and their record summaries |
+| scripts/ | the results-table and datasheet-table writers, the crossings and records configuration writers, the record plots, the layout picture |
