@@ -20,7 +20,8 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, names=("time", "source", "output")):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -28,17 +29,17 @@ def read_record(path):
         raise RecordError(f"cannot read {path}: {error.strerror}")
     if not lines:
         raise RecordError(f"{path} is empty")
-    names = lines[0].split()
-    for name in ("time", "source", "output"):
-        if name not in names:
+    header = lines[0].split()
+    for name in names:
+        if name not in header:
             raise RecordError(f"{path} has no column {name!r} in its header")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(names):
-            raise RecordError(f"{path} line {number}: {len(fields)} fields, header has {len(names)}")
+        if len(fields) != len(header):
+            raise RecordError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -48,11 +49,9 @@ def read_record(path):
     table = numpy.array(rows)
     if not numpy.all(numpy.isfinite(table)):
         raise RecordError(f"{path} holds a value that is not finite")
-    columns = {name: table[:, index] for index, name in enumerate(names)}
-    time = columns["time"]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise at every sample")
-    return time, columns["source"], columns["output"]
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise RecordError(f"{path}: {header[0]} does not rise at every sample")
+    return [table[:, header.index(name)] for name in names]
 
 
 def cycle_gains(time, source, output):

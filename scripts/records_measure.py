@@ -2,9 +2,13 @@
 
 import math
 import os
+import pathlib
 import sys
 
 import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from settle import RecordError, read_record  # noqa: E402
 
 BAND = 0.01
 FINAL_WINDOW_S = 0.5e-9
@@ -23,44 +27,6 @@ RESPONSE_RECORD = "response.dat"
 SHELF_EARLY_S = 1e-9
 SHELF_WINDOW_S = 5e-9
 SHELF_LEAST_AFTER_EDGE_S = 50e-9
-
-
-class RecordError(Exception):
-    pass
-
-
-def read_record(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise RecordError(f"{path} is empty")
-    header = lines[0].split()
-    for name in names:
-        if name not in header:
-            raise RecordError(f"{path} has no column {name!r} in its header")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise RecordError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise RecordError(f"{path} line {number}: not a number")
-    if len(rows) < 2:
-        raise RecordError(f"{path} holds fewer than two samples")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        raise RecordError(f"{path} holds a value that is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise RecordError(f"{path}: {header[0]} does not rise at every sample")
-    return [table[:, header.index(name)] for name in names]
 
 
 def crossing(time, signal, level, start=0):
