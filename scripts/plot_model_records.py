@@ -11,6 +11,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 
+from plot_records import write_record_file
+
 SCRIPT = "scripts/plot_model_records.py"
 TARGET = "make records"
 BENCH = "model_records"
@@ -72,16 +74,6 @@ def transistor_points(values_path):
     return points
 
 
-def write_csv(path, comments, columns, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        for line in comments:
-            handle.write(f"# {line}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(columns)
-        writer.writerows(rows)
-
-
 def figure(title, xlabel, ylabel, note):
     plot, axes = pyplot.subplots(figsize=SIZE_IN)
     axes.set_title(title, fontsize=10)
@@ -90,6 +82,13 @@ def figure(title, xlabel, ylabel, note):
     axes.grid(True, alpha=0.3)
     plot.text(0.01, 0.01, note, fontsize=7, color="0.3")
     return plot, axes
+
+
+def finish(plot, axes, path, **legend):
+    axes.legend(**legend)
+    plot.tight_layout(rect=(0, 0.03, 1, 1))
+    plot.savefig(path, dpi=DPI)
+    pyplot.close(plot)
 
 
 def outputs(runs, failures, points, command, folder):
@@ -110,11 +109,8 @@ def outputs(runs, failures, points, command, folder):
         rows += [(corner, "model", t, f"{g:.5f}") for t, g in sweep]
         rows += [(corner, "extracted", t, f"{g:.5f}") for t, g in measured]
     rows += [(corner, reason, "", "") for corner, reason in failed]
-    axes.legend(fontsize=7, ncol=3)
-    plot.tight_layout(rect=(0, 0.03, 1, 1))
-    plot.savefig(folder / "gain_temperature.png", dpi=DPI)
-    pyplot.close(plot)
-    write_csv(folder / "records" / "gain_temperature.csv",
+    finish(plot, axes, folder / "gain_temperature.png", fontsize=7, ncol=3)
+    write_record_file(folder / "records" / "gain_temperature.csv",
               [provenance, "Model rows from the model refitted at each corner and temperature; extracted rows from the sign-off run's ac bench."],
               ["corner", "source", "temp_c", "gain_1g"], rows)
 
@@ -127,11 +123,8 @@ def outputs(runs, failures, points, command, folder):
         axes.plot([s for s, _ in sweep], [g for _, g in sweep], "-o", markersize=3, color=COLOURS[corner], label=corner)
         rows += [(corner, f"{s:.2f}", f"{g:.5f}") for s, g in sweep]
     rows += [(corner, reason, "") for corner, reason in failed]
-    axes.legend(fontsize=8)
-    plot.tight_layout(rect=(0, 0.03, 1, 1))
-    plot.savefig(folder / "gain_tail.png", dpi=DPI)
-    pyplot.close(plot)
-    write_csv(folder / "records" / "gain_tail.csv", [provenance, "Model, fitted at each corner."],
+    finish(plot, axes, folder / "gain_tail.png", fontsize=8)
+    write_record_file(folder / "records" / "gain_tail.csv", [provenance, "Model, fitted at each corner."],
               ["corner", "tail_share", "gain_1g"], rows)
 
     # third harmonic against output amplitude
@@ -146,11 +139,8 @@ def outputs(runs, failures, points, command, folder):
     rows += [(corner, reason, "", "") for corner, reason in failed]
     axes.axhline(-40, color="0.5", linestyle="--", linewidth=0.8)
     axes.axvline(250, color="0.5", linestyle=":", linewidth=0.8)
-    axes.legend(fontsize=8)
-    plot.tight_layout(rect=(0, 0.03, 1, 1))
-    plot.savefig(folder / "hd3_amplitude.png", dpi=DPI)
-    pyplot.close(plot)
-    write_csv(folder / "records" / "hd3_amplitude.csv",
+    finish(plot, axes, folder / "hd3_amplitude.png", fontsize=8)
+    write_record_file(folder / "records" / "hd3_amplitude.csv",
               [provenance, "Model, fitted at each corner; the source is set from the model's gain, so the output read back falls short at large amplitude."],
               ["corner", "asked_mvppd", "output_mvppd", "hd3_dbc"], rows)
 

@@ -152,6 +152,15 @@ def status(result):
     return "measured" if result["failure"] is None else f"failed: {result['failure']}"
 
 
+def plotted(results, axes):
+    """Each measured corner with its colour; a failed corner gets a legend entry only."""
+    for result, colour in zip(results.values(), COLOURS):
+        if result["figures"] is None:
+            axes.plot([], [], color=colour, label=f"{corner_label(result['corner'])}: failed")
+            continue
+        yield result, result["figures"], colour
+
+
 def step_outputs(results, command, run, output):
     what = "4 mV differential step at the source EMF, 20 ps from 10% to 90%, 100 ohm source, 200 fF loads"
     columns = ("corner", "process", "vdd_v", "temp_c", "final_mv", "step_gain", "overshoot_pct", "rise_ps",
@@ -171,11 +180,7 @@ def step_outputs(results, command, run, output):
 
     figure, axes = pyplot.subplots(figsize=SIZE_IN, dpi=DPI)
     zoom = axes.inset_axes([0.5, 0.3, 0.46, 0.45])
-    for (name, result), colour in zip(results.items(), COLOURS):
-        figures = result["figures"]
-        if figures is None:
-            axes.plot([], [], color=colour, label=f"{corner_label(result['corner'])}: failed")
-            continue
+    for result, figures, colour in plotted(results, axes):
         time, _, output_v = result["record"]
         shown = (time - figures["edge_s"]) * 1e12
         label = (f"{corner_label(result['corner'])}: {figures['overshoot_pct']:.2f}% over, "
@@ -218,11 +223,7 @@ def response_outputs(results, command, run, output):
     write_record_file(output / "records" / "frequency_response.csv", header, columns, lines)
 
     figure, axes = pyplot.subplots(figsize=SIZE_IN, dpi=DPI)
-    for (name, result), colour in zip(results.items(), COLOURS):
-        figures = result["figures"]
-        if figures is None:
-            axes.plot([], [], color=colour, label=f"{corner_label(result['corner'])}: failed")
-            continue
+    for result, figures, colour in plotted(results, axes):
         frequency, gain_db = result["record"]
         label = (f"{corner_label(result['corner'])}: {figures['gain_1g']:.3f} V/V at 1 GHz, "
                  f"-3 dB at {1e-9 * figures['bandwidth_hz']:.2f} GHz")
@@ -265,11 +266,7 @@ def shelf_outputs(results, response, command, run, output):
     write_record_file(output / "records" / "shelf.csv", header, columns, lines)
 
     figure, axes = pyplot.subplots(figsize=SIZE_IN, dpi=DPI)
-    for (name, result), colour in zip(results.items(), COLOURS):
-        figures = result["figures"]
-        if figures is None:
-            axes.plot([], [], color=colour, label=f"{corner_label(result['corner'])}: failed")
-            continue
+    for result, figures, colour in plotted(results, axes):
         time, _, output_v = result["record"]
         after = time > figures["edge_s"] + 0.1e-9
         shown = (time[after] - figures["edge_s"]) * 1e9
