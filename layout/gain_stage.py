@@ -11,6 +11,7 @@ if folder not in sys.path:
 import pya
 
 import kit
+import tail
 
 # npn13G2 Nx=1 as the kit's PCell draws it, about its origin
 HBT_LEFT, HBT_RIGHT = -3.35, 3.35
@@ -79,18 +80,8 @@ CAP_SIZE = 7.2
 OUT_VERTICALS = {"OUTP": 1.0, "OUTN": CAP_OFFSET + CAP_SIZE + 1.3}
 EDGE_AFTER_CAP = CAP_SIZE + 1.3 + 2.0 + 3.5 + 2.0
 
-# tail and bleed
-FINGERS = 84
-FINGER_PITCH = 0.88
-FINGER_LENGTH = 12.5
+# tail straps from the channel, at these gaps
 TAIL_GAPS = (4, 7, 9, 12)
-STRAP_WIDTH = 1.5
-SOURCE_STRIP = (2.0, 4.0)
-DRAIN_STRIP = (9.0, 11.0)
-VSS_STRAPS = 8
-VSS_STRAP_PITCH = 9.5
-SIDE_TIE = 0.5
-
 
 class Half:
     """Drawing frame of one half of the array: x as in the stage, y from the
@@ -125,16 +116,6 @@ class Half:
 
     def place(self, child, x, y):
         return kit.place(self.cell, child, x, self.y(y), 0, self.outward < 0)
-
-
-def stack_counts(network, first, last, counts, stem):
-    """Record a via stack as its cut layers in series."""
-    order = [cut for cut in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2") if cut in counts]
-    node = first
-    for number, cut in enumerate(order):
-        following = last if number == len(order) - 1 else f"{stem}.{cut}"
-        network.cuts(node, following, cut, counts[cut])
-        node = following
 
 
 def hop(half, x, device_y):
@@ -227,25 +208,25 @@ def draw_half(half, hbt, origin, network, name, indices):
         line_metal = half.line(LINE_METALS["MID"], side)
         if side == half.first:
             counts = half.via(x - 0.6, low + 0.05, x + 0.6, high - 0.05, "Metal2", "Metal3")
-            stack_counts(network, mid_tap, f"{name}.mid{side}.{half.tag}.{column}", counts, mid_tap)
+            kit.stack_counts(network, mid_tap, f"{name}.mid{side}.{half.tag}.{column}", counts, mid_tap)
         else:
             counts = half.via(x - 0.3, TOP_Y - 0.45, x + 0.3, TOP_Y + 0.45, "Metal2", "Metal3")
-            stack_counts(network, mid_tap, inner("mid"), counts, mid_tap)
+            kit.stack_counts(network, mid_tap, inner("mid"), counts, mid_tap)
             half.rect("Metal3", x - 0.35, TOP_Y - 0.5, x + 0.35, high)
             counts = half.via(x - 0.3, low + 0.05, x + 0.3, high - 0.05, "Metal3", line_metal)
             network.wire(inner("mid"), inner("mid") + ".stub", "Metal3", high - TOP_Y, 0.7)
-            stack_counts(network, inner("mid") + ".stub", f"{name}.mid{side}.{half.tag}.{column}", counts,
+            kit.stack_counts(network, inner("mid") + ".stub", f"{name}.mid{side}.{half.tag}.{column}", counts,
                          inner("mid") + ".stub")
 
         # output taken at the bottom diode's emitter pad, by a Metal3 stub to its line
         low, high = half.line(OUT_LINES, side)
         counts = half.via(x - 0.3, BOTTOM_Y - 0.45, x + 0.3, BOTTOM_Y + 0.45, "Metal2", "Metal3")
-        stack_counts(network, node("bot.e"), inner("out"), counts, inner("out"))
+        kit.stack_counts(network, node("bot.e"), inner("out"), counts, inner("out"))
         stub_low, stub_high = sorted((BOTTOM_Y, (low + high) / 2))
         half.rect("Metal3", x - 0.35, min(stub_low, low), x + 0.35, max(stub_high, high))
         network.wire(inner("out"), inner("stub"), "Metal3", stub_high - stub_low, 0.7)
         counts = half.via(x - 0.3, low + 0.05, x + 0.3, high - 0.05, "Metal3", "Metal4")
-        stack_counts(network, inner("stub"), f"{name}.out{side}.{half.tag}.{column}", counts, inner("stub"))
+        kit.stack_counts(network, inner("stub"), f"{name}.out{side}.{half.tag}.{column}", counts, inner("stub"))
 
         # base: side pad, Via1, Metal2 stub to its line
         half.rect("Metal1", x + 0.9, PAIR_Y - 1.8, x + 2.6, PAIR_Y + BASE_TOP)
@@ -269,7 +250,7 @@ def draw_half(half, hbt, origin, network, name, indices):
     for column in range(-1, COLUMNS + 1):
         x = column_x(origin, column)
         counts = half.via(x - 0.6, RAIL_Y - RAIL_FIELD, x + 0.6, RAIL_Y + RAIL_FIELD, "Metal2", "TopMetal1")
-        stack_counts(network, f"{name}.vcc.{half.tag}.{column}", f"{name}.vcc.{half.tag}.{column}.top",
+        kit.stack_counts(network, f"{name}.vcc.{half.tag}.{column}", f"{name}.vcc.{half.tag}.{column}.top",
                      counts, f"{name}.vcc.{half.tag}.{column}")
         if column < COLUMNS:
             for metal, width, suffix in (("Metal2", RAIL_HEIGHT, ""), ("TopMetal1", 2 * TOP_RAIL, ".top")):
@@ -292,21 +273,13 @@ def gap_x(origin, gap):
     return column_x(origin, gap) - PITCH_X / 2
 
 
-def record_stack(network, cell, box, lower, upper, first, last):
-    """Draw a via stack and record it."""
-    counts = kit.via(cell, *box, lower, upper)
-    stack_counts(network, first, last, counts, first)
-    return counts
-
-
 def draw(layout, network, name):
     cell = layout.create_cell(f"gain_stage_{name}")
     hbt = kit.pcell(layout, "npn13G2", Nx=1)
 
     # vertical plan, from the bottom: VSS rail, BIAS line, tail, lower rail, array, upper rail
-    fet_y = 3.5
     rail_edge = RAIL_Y + PAD_BOTTOM + RAIL_HEIGHT
-    centre = kit.snap(fet_y + FINGER_LENGTH + 1.5 + rail_edge)
+    centre = kit.snap(tail.HEIGHT + rail_edge)
     height = kit.snap(centre + rail_edge)
     origin = ARRAY_LEFT - HBT_LEFT
     array_right = column_x(origin, COLUMNS) + HBT_RIGHT
@@ -330,7 +303,7 @@ def draw(layout, network, name):
         network.wire(f"{name}.tail.bus.{column}", gap_node(name, column + 1), "Metal1", PITCH_X / 2, 2 * TAIL_BUS)
     for gap in TAIL_GAPS:
         x = gap_x(origin, gap)
-        record_stack(network, cell, (x - 0.5, centre - 0.6, x + 0.5, centre + 0.6), "Metal1", "Metal5",
+        kit.record_stack(network, cell, (x - 0.5, centre - 0.6, x + 0.5, centre + 0.6), "Metal1", "Metal5",
                      gap_node(name, gap), f"{name}.tail.top.{gap}")
 
     # left end: inputs and middle nodes joined across the halves
@@ -379,7 +352,7 @@ def draw(layout, network, name):
             end = f"{name}.out{side}.{half.tag}.end"
             network.wire(f"{name}.out{side}.{half.tag}.{COLUMNS - 1}", end, "Metal4",
                          middle - column_x(origin, COLUMNS - 1), high - low)
-            stack_counts(network, end, end + ".top", counts, end)
+            kit.stack_counts(network, end, end + ".top", counts, end)
             ends.append(half.y((low + high) / 2))
         port_y = centre + (PORT_OFFSET if net == "OUTP" else -PORT_OFFSET)
         kit.box(cell, "TopMetal1", x, min(ends) - 0.7, x + TOP_WIDTH, max(ends) + 0.7)
@@ -422,75 +395,7 @@ def draw(layout, network, name):
         "OUTP": [("TopMetal2", pya.DBox(width - TOP_WIDTH, centre + PORT_OFFSET - 1, width, centre + PORT_OFFSET + 1))],
         "OUTN": [("TopMetal2", pya.DBox(width - TOP_WIDTH, centre - PORT_OFFSET - 1, width, centre - PORT_OFFSET + 1))],
     }
-    pins.update(draw_tail(cell, layout, network, name, origin, fet_y, centre, width, height))
+    straps = [(gap_x(origin, gap), f"{name}.tail.top.{gap}") for gap in TAIL_GAPS]
+    pins.update(tail.draw(cell, network, name, gap_x(origin, COLUMNS // 2), straps, centre, width, height))
     kit.box(cell, "prBoundary", 0, 0, width, height)
     return kit.Block(cell, width, height, pins)
-
-
-def draw_tail(cell, layout, network, name, origin, fet_y, centre, width, height):
-    """Tail fingers under the lower half, bleed beside them, VSS rail, side ties and BIAS line."""
-    fet = kit.pcell(layout, "nmosHV", w=f"{FINGERS * FINGER_LENGTH:g}u", l="0.5u", ng=FINGERS)
-    fet_width = FINGERS * FINGER_PITCH + 0.3
-    fet_x = gap_x(origin, COLUMNS // 2) - fet_width / 2
-    kit.place(cell, fet, fet_x, fet_y)
-
-    # drains on the upper strip, sources on the lower, alternate stripes
-    for number in range(FINGERS + 1):
-        x = fet_x + 0.15 + number * FINGER_PITCH
-        low, high = DRAIN_STRIP if number % 2 else SOURCE_STRIP
-        kit.via(cell, x - 0.1, fet_y + low + 0.1, x + 0.1, fet_y + high - 0.1, "Metal1", "Metal2")
-    for low, high in (DRAIN_STRIP, SOURCE_STRIP):
-        kit.box(cell, "Metal2", fet_x, fet_y + low, fet_x + fet_width, fet_y + high)
-
-    # gates: poly bar under the fingers, contacted at every finger, BIAS on Metal2 below
-    thick_oxide = layout.layer(44, 0)
-    cell.shapes(thick_oxide).insert(pya.DBox(fet_x - 0.27, fet_y - 1.0, fet_x + fet_width + 0.27,
-                                             fet_y + FINGER_LENGTH + 0.52))
-    kit.box(cell, "GatPoly", fet_x + 0.34, fet_y - 0.6, fet_x + fet_width - 0.34, fet_y - 0.18)
-    for number in range(FINGERS):
-        x = fet_x + 0.59 + number * FINGER_PITCH
-        kit.box(cell, "Cont", x - 0.08, fet_y - 0.47, x + 0.08, fet_y - 0.31)
-    kit.box(cell, "Metal1", fet_x + 0.34, fet_y - 1.3, fet_x + fet_width - 0.34, fet_y - 0.26)
-    kit.via(cell, fet_x + 0.5, fet_y - 1.25, fet_x + fet_width - 0.5, fet_y - 0.9, "Metal1", "Metal2")
-    bias = pya.DBox(0, fet_y - 1.3, width, fet_y - 0.85)
-    kit.box(cell, "Metal2", bias.left, bias.bottom, bias.right, bias.top)
-
-    # VSS rail: substrate tie under Metal1 to Metal3, sources strapped down to it,
-    # and a tie up each side edge, under the supply verticals, so that the array has
-    # substrate contacts close by
-    tie = kit.pcell(layout, "ptap1", w=f"{width - 0.4:.3f}u", l="1u")
-    kit.place(cell, tie, 0.2, 0.2)
-    # a whole number of contact pitches, or the PCell leaves a notch in its Metal1
-    contacts = int((height - 2.1) / 0.34)
-    side_tie = kit.pcell(layout, "ptap1", w="1u", l=f"{0.3 + 0.34 * contacts:.2f}u")
-    for x in (SIDE_TIE, width - SIDE_TIE - 1.0):
-        kit.place(cell, side_tie, x, 1.6)
-        kit.box(cell, "Metal1", x + 0.08, 0.5, x + 0.92, 2.0)
-    kit.via(cell, 0.5, 0.45, width - 0.5, 0.95, "Metal1", "Metal3")
-    vss = pya.DBox(0, 0.3, width, 1.1)
-    kit.box(cell, "Metal3", vss.left, vss.bottom, vss.right, vss.top)
-    for number in range(VSS_STRAPS):
-        x = fet_x + fet_width / 2 + (number - (VSS_STRAPS - 1) / 2) * VSS_STRAP_PITCH
-        kit.box(cell, "Metal3", x - 0.5, vss.bottom, x + 0.5, fet_y + SOURCE_STRIP[1])
-        kit.via(cell, x - 0.4, fet_y + SOURCE_STRIP[0] + 0.5, x + 0.4, fet_y + SOURCE_STRIP[1] - 0.5,
-                "Metal2", "Metal3")
-
-    # tail straps from the channel bus down to the drain strip
-    for gap in TAIL_GAPS:
-        x = gap_x(origin, gap)
-        kit.box(cell, "Metal5", x - STRAP_WIDTH / 2, fet_y + DRAIN_STRIP[0] + 0.5, x + STRAP_WIDTH / 2, centre)
-        record_stack(network, cell, (x - 0.5, fet_y + DRAIN_STRIP[0] + 0.5, x + 0.5, fet_y + DRAIN_STRIP[1] - 0.5),
-                     "Metal2", "Metal5", f"{name}.tail.drain.{gap}", f"{name}.tail.strap.{gap}")
-        network.wire(f"{name}.tail.strap.{gap}", f"{name}.tail.top.{gap}", "Metal5", centre - fet_y - DRAIN_STRIP[1],
-                     STRAP_WIDTH)
-
-    # bleed beside the fingers, turned so that both ends face them
-    bleed = kit.pcell(layout, "rhigh", w="0.5u", l="31u", b=9)
-    bleed_x = fet_x + fet_width + 2.5
-    bleed_y = fet_y + 10.0
-    kit.place(cell, bleed, bleed_x, bleed_y, 270)
-    for y in (bleed_y - 0.25, bleed_y - 6.37):
-        x = bleed_x - 0.3
-        kit.via(cell, x - 0.1, y - 0.1, x + 0.1, y + 0.1, "Metal1", "Metal2")
-        kit.box(cell, "Metal2", fet_x + fet_width - 1.0, y - 0.3, x + 0.15, y + 0.3)
-    return {"VSS": [("Metal3", vss)], "BIAS": [("Metal2", bias)]}

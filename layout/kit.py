@@ -131,3 +131,20 @@ def pin(cell, metal, left, bottom, right, top, text):
     cell.shapes(cell.layout().layer(number, PIN)).insert(shape)
     label(cell, metal, shape.center().x, shape.center().y, text)
     return shape
+
+
+def stack_counts(network, first, last, counts, stem):
+    """Record a via stack as its cut layers in series."""
+    order = [cut for cut in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2") if cut in counts]
+    node = first
+    for number, cut in enumerate(order):
+        following = last if number == len(order) - 1 else f"{stem}.{cut}"
+        network.cuts(node, following, cut, counts[cut])
+        node = following
+
+
+def record_stack(network, cell, box, lower, upper, first, last):
+    """Draw a via stack and record it."""
+    counts = via(cell, *box, lower, upper)
+    stack_counts(network, first, last, counts, first)
+    return counts

@@ -35,6 +35,10 @@ class Network:
 
     def __init__(self):
         self.resistors = []
+        # what each resistor is drawn as: (layer, width in um) or (cut layer, cuts), else None
+        self.drawn = []
+        self.injections = {}
+        self.lines = []
 
     def wire(self, first, second, layer, length, width):
         if layer not in SHEET_OHM:
@@ -42,6 +46,7 @@ class Network:
         if not (length >= 0 and width > 0):
             raise StrapError(f"wire {first}-{second} on {layer}: length {length}, width {width}")
         self.add(first, second, SHEET_OHM[layer] * length / width)
+        self.drawn[-1] = ("wire", layer, float(width))
 
     def cuts(self, first, second, layer, count):
         if layer not in CUT_OHM:
@@ -49,6 +54,16 @@ class Network:
         if count < 1:
             raise StrapError(f"{layer} between {first} and {second} has no cut")
         self.add(first, second, CUT_OHM[layer] / count)
+        self.drawn[-1] = ("cuts", layer, int(count))
+
+    def inject(self, node, amperes):
+        """DC current into the wiring at node from a device or a port (negative: out of it)."""
+        self.injections[node] = self.injections.get(node, 0.0) + float(amperes)
+
+    def line(self, name, feed, taps, ends):
+        """A line along an array: the node where its signal enters or leaves, the
+        device terminals along it, and its two far ends."""
+        self.lines.append({"name": name, "feed": feed, "taps": list(taps), "ends": list(ends)})
 
     def add(self, first, second, ohm):
         if first == second:
@@ -56,6 +71,7 @@ class Network:
         if not ohm >= 0:
             raise StrapError(f"resistor {first}-{second} of {ohm} ohm")
         self.resistors.append((first, second, float(ohm)))
+        self.drawn.append(None)
 
     def to_json(self):
         return [[first, second, ohm] for first, second, ohm in self.resistors]
