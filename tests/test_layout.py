@@ -1,4 +1,3 @@
-import json
 import pathlib
 import sys
 
@@ -13,12 +12,16 @@ STAGES = ("s1", "s2", "s3")
 
 
 @pytest.fixture(scope="module")
-def figures():
+def network():
     if not RECORD.is_file():
         pytest.fail(f"{RECORD} is missing: run make layout first")
-    record = json.loads(RECORD.read_text())
-    assert tuple(record["stages"]) == STAGES
-    network = straps.Network.from_json(record["resistors"])
+    network = straps.read(RECORD)
+    assert tuple(network.stages) == STAGES
+    return network
+
+
+@pytest.fixture(scope="module")
+def figures(network):
     return {stage: straps.stage_report(network, stage) for stage in STAGES}
 
 
@@ -40,3 +43,13 @@ def test_every_part_of_the_load_is_counted(figures, stage):
         parts = figures[stage][side]
         assert parts["load"] == pytest.approx(parts["supply"] + parts["middle"] + parts["output"])
         assert parts["supply"] > 0 and parts["middle"] > 0 and parts["emitter"] > 0
+
+
+def test_current_density_within_the_kit_limits(network):
+    lines, failures = straps.check_density(network)
+    assert not failures, "\n".join(lines + failures)
+
+
+def test_every_line_within_its_bound(network):
+    lines, failures = straps.check_lines(network)
+    assert not failures, "\n".join(lines + failures)

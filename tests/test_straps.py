@@ -107,20 +107,59 @@ def test_stage_report_balanced_and_unbalanced_both_orders():
         assert any("sides differ" in failure for failure in failures)
 
 
+def run(path):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+
+
 def test_command_reads_record_and_fails_on_garbage(tmp_path):
     network = straps.Network()
     stage(network, "s1", {"p": (0.1, 0.1, 0.0), "n": (0.1, 0.1, 0.0)}, {"p": 0.1, "n": 0.1})
+    # a drawn piece with a current through it and a line along it
+    network.wire("a", "m", "Metal2", 3.0, 0.5)
+    network.cuts("m", "b", "Via1", 2)
+    network.inject("a", 0.6e-3)
+    network.inject("b", -0.6e-3)
+    network.line("mid", "a", ["m", "b"], ["a", "b"])
     good = tmp_path / "straps.json"
-    good.write_text(json.dumps({"stages": ["s1"], "resistors": network.to_json()}))
-    run = subprocess.run([sys.executable, str(SCRIPT), str(good)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    assert "s1 p: load 0.2000 ohm" in run.stdout
+    good.write_text(json.dumps(network.record(["s1"])))
+    result = run(good)
+    assert result.returncode == 0, result.stdout + result.stderr
+    report = result.stdout.splitlines()
+    assert report[0].startswith("s1 p: load 0.2000 ohm")
+    assert report[3] == "density: 2 drawn elements checked against the kit's DC limits, 10 plain resistors against 1 uA"
+    assert report[4] == "  m to b (Via1): 0.600 mA, limit 0.800 mA, ratio 0.75"
+    assert report[5] == "  a to m (Metal2): 0.600 mA, limit 1.000 mA, ratio 0.60"
+    # taps 0.528 ohm and 0.528 + 4.5 / 2 ohm from the feed, 4.5 ohm of cuts to the far end
+    assert report[6].startswith("line mid: end to end 5.0280 ohm, effective 1.6530 ohm")
+
+    # the same wire drawn at a third of the width
+    record = json.loads(good.read_text())
+    record["resistors"][-2][5] = 0.5 / 3
+    over = tmp_path / "over.json"
+    over.write_text(json.dumps(record))
+    result = run(over)
+    assert result.returncode == 1 and "a to m on Metal2 carrying 0.600 mA, 1.80 times its limit" in result.stdout
+
+    # a wire long enough to take the line over its bound
+    record = json.loads(good.read_text())
+    record["resistors"][-2][2] = 10.0
+    long = tmp_path / "long.json"
+    long.write_text(json.dumps(record))
+    result = run(long)
+    assert result.returncode == 1 and result.stdout.splitlines()[-1].startswith("line mid: effective 11.1250 ohm")
+
+    # a record written before injections were kept: strap report, then a failure
+    old = tmp_path / "old.json"
+    old.write_text(json.dumps({"stages": ["s1"], "resistors": [row[:3] for row in network.to_json()]}))
+    result = run(old)
+    assert result.returncode == 1 and "s1 p: load 0.2000 ohm" in result.stdout
+    assert "density: the record carries no injections" in result.stdout
 
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"stages": ["s1"], "resistors": [["a", "b"]]}')
-    run = subprocess.run([sys.executable, str(SCRIPT), str(garbled)], capture_output=True, text=True)
-    assert run.returncode == 1 and "straps:" in run.stderr
+    result = run(garbled)
+    assert result.returncode == 1 and "straps:" in result.stderr
 
     missing = tmp_path / "missing.json"
-    run = subprocess.run([sys.executable, str(SCRIPT), str(missing)], capture_output=True, text=True)
-    assert run.returncode == 1
+    result = run(missing)
+    assert result.returncode == 1 and "straps:" in result.stderr
