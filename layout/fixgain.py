@@ -135,8 +135,11 @@ if __name__ == "__main__":
     record_path = globals().get("record", "build/gds/fixgain_straps.json")
     layout.write(gds_path)
     with open(record_path, "w") as handle:
-        json.dump({"stages": list(STAGES), "resistors": network.to_json()}, handle)
+        json.dump(network.record(STAGES), handle)
     figures = {name: straps.stage_report(network, name) for name in STAGES}
     lines, failures = straps.check(figures)
+    for report in (straps.check_density(network), straps.check_lines(network)):
+        lines += report[0]
+        failures += report[1]
     print(f"{gds_path}: fixgain {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
     print("\n".join(lines + failures))

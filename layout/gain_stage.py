@@ -20,11 +20,15 @@ COLLECTOR_BOTTOM, COLLECTOR_TOP = 1.01, 1.25
 BASE_BOTTOM, BASE_TOP = -1.26, -1.02
 PAD_LEFT, PAD_BOTTOM, PAD_RIGHT, PAD_TOP = -0.925, -0.785, 0.925, 0.77
 
-# array pitch: footprints abut
+# Each half is a cross-coupled quad: the upper half holds side p in its left
+# eight columns and side n in its right eight, the lower half the reverse, so
+# every device is two diagonal blocks of eight about the array centre and each
+# line spans eight columns.  A gap at the centre holds the joins.
 PITCH_X = HBT_RIGHT - HBT_LEFT
 PITCH_Y = HBT_TOP - HBT_BOTTOM
 COLUMNS = 16
-PATTERN = "pnnp" * 4
+BLOCK = COLUMNS // 2
+CENTRE_GAP = 3.5
 SIDES = ("p", "n")
 OTHER = {"p": "n", "n": "p"}
 
@@ -44,14 +48,24 @@ TOP_Y = BOTTOM_Y + PITCH_Y
 RAIL_Y = TOP_Y + PITCH_Y
 TAIL_BUS = GAP / 2 + FIELD_TOP - FIELD_BOTTOM + 0.1
 
-# horizontal lines of a half, the first side's line first
-# the second side's middle line is taken from the top diode's pad, far from the first
-BASE_LINES = ((PAIR_Y - 1.25, PAIR_Y - 0.85), (TAIL_BUS + 0.9, TAIL_BUS + 1.3))
-OUT_LINES = ((PAIR_Y + 3.0, PAIR_Y + 3.4), (BOTTOM_Y + 1.9, BOTTOM_Y + 2.3))
-MID_LINES = ((BOTTOM_Y + 3.3, BOTTOM_Y + 3.7), (TOP_Y + 2.3, TOP_Y + 2.7))
+# one track a kind in each half, split at the centre between the two sides:
+# (bottom, top, metal), measured outward from the channel centre line
+TRACKS = {
+    "in": (PAIR_Y - 2.45, PAIR_Y - 0.75, "Metal5"),
+    "out": (BOTTOM_Y - 0.82, BOTTOM_Y + 0.82, "TopMetal1"),
+    "mid": (TOP_Y - 2.5, TOP_Y - 1.0, "Metal3"),
+}
 
-# ports at the stage edges: inputs and outputs this far from the channel centre line
-PORT_OFFSET = 4.8
+# Joins across the centre.  Side n's upper segment (right) and lower segment
+# (left) both run on to one straight vertical on the track's own metal; side
+# p's cross it on a Z of a metal of their own, from the end of the upper-left
+# segment to the start of the lower-right one, through a via field at each end.
+# (kind, side): x from the centre, width, metal; a Z's x is its left vertical's
+STRAIGHT = {"out": (0.0, 1.64, "TopMetal1"), "in": (1.5, 1.0, "Metal5"), "mid": (-1.4, 1.0, "Metal3")}
+CROSSING = {"out": (-3.6, 2.0, "TopMetal2"), "in": (-3.0, 1.2, "Metal4"), "mid": (-2.95, 1.4, "Metal2")}
+
+# stage edges: input and output access on the input track's metal
+PORT_WIDTH = TRACKS["in"][1] - TRACKS["in"][0]
 TOP_WIDTH = 2.0
 
 # supply rails: the Metal2 rail starts where a pad would, and grows outward only,
@@ -60,28 +74,35 @@ RAIL_HEIGHT = 3.0
 RAIL_FIELD = 0.425
 TOP_RAIL = RAIL_FIELD + 0.42
 
-# line metals, the first side's first; the two input lines of a half differ,
-# since their coupling counts twice for a differential signal
-LINE_METALS = {"IN": ("Metal4", "Metal3"), "MID": ("Metal3", "Metal4")}
-
-# left end: verticals joining the halves' lines, from the stage's left edge
-LEFT_VERTICALS = {"MIDP": 3.2, "MIDN": 5.6, "INP": 8.0, "INN": 9.4}
-VERTICAL_METAL = "Metal5"
-VERTICAL_WIDTH = 0.6
-ARRAY_LEFT = 10.6
+# Each half's rail carries the two sides' differential current from one block
+# to the other, so TopMetal1 over the Metal2 rail and TopMetal2 over both,
+# joined at every column: (inner edge, outer edge) from the rail's centre line
+RAILS = {"Metal2": (PAD_BOTTOM, PAD_BOTTOM + RAIL_HEIGHT), "TopMetal1": (-TOP_RAIL, PAD_BOTTOM + RAIL_HEIGHT),
+         "TopMetal2": (-TOP_RAIL, -TOP_RAIL + 4.0)}
+RAIL_EDGE = RAIL_Y + max(outer for _, outer in RAILS.values())
+RAIL_SPAN = 3.0
+# the tail straps cross the lower rail between columns on Metal4
+RAIL_SPAN_BY_STRAP = 2.4
 
 # dummy collector riser, beside the emitter pad
 DUMMY_RISER = (1.2, 1.6)
 
-# right end, from the array's right edge: the capacitors sit between the two
-# output verticals, which keeps those apart
-CAP_OFFSET = 4.3
-CAP_SIZE = 7.2
-OUT_VERTICALS = {"OUTP": 1.0, "OUTN": CAP_OFFSET + CAP_SIZE + 1.3}
-EDGE_AFTER_CAP = CAP_SIZE + 1.3 + 2.0 + 3.5 + 2.0
+# neutralisation: each 78 fF capacitor is two halves of 39 fF, one at each end
+# of the array where both its nets end, each plate abutting its input track
+CAP_SIZE = 5.1
+CAP_MARGIN = 0.6
+CAP_PITCH = CAP_SIZE + 2 * CAP_MARGIN + 0.4
+CAP_LEFT = TOP_WIDTH + 1.64 + CAP_MARGIN
+ARRAY_LEFT = CAP_LEFT + 2 * CAP_PITCH - CAP_MARGIN + 0.2
+STRIP = 1.64
+EDGE_AFTER_ARRAY = 0.6 + 2 * CAP_PITCH + 1.64 + STRIP + 1.64 + TOP_WIDTH
 
 # tail straps from the channel, at these gaps
 TAIL_GAPS = (4, 7, 9, 12)
+
+# DC current of one instance for the density check: 120% of 4.2 mA over 32
+INSTANCE_AMPERES = 1.2 * 4.2e-3 / COLUMNS / 2
+
 
 class Half:
     """Drawing frame of one half of the array: x as in the stage, y from the
@@ -95,10 +116,8 @@ class Half:
         self.tag = "u" if outward > 0 else "l"
 
     def side(self, column):
-        return PATTERN[column] if self.first == "p" else OTHER[PATTERN[column]]
-
-    def line(self, lines, side):
-        return lines[0] if side == self.first else lines[1]
+        """The side of a column: the first side's block is on the left."""
+        return self.first if column < BLOCK else OTHER[self.first]
 
     def y(self, value):
         return self.centre + self.outward * value
@@ -161,17 +180,23 @@ def dummy_off(half, x, device_y):
     half.rect("Metal2", x + PAD_LEFT, device_y + FIELD_BOTTOM - 0.05, x + DUMMY_RISER[1], device_y + FIELD_TOP + 0.05)
 
 
-def draw_half(half, hbt, origin, network, name, indices):
-    """Devices, hops and lines of one half; indices counts instances per side."""
+def track_node(name, kind, side, half, column):
+    return f"{name}.{kind}{side}.{half.tag}.{column}"
+
+
+def draw_half(half, hbt, origin, network, name, indices, taps):
+    """Devices, hops, taps and track segments of one half.  indices counts
+    instances per side; taps collects each line's device nodes."""
     field_middle = (FIELD_BOTTOM + FIELD_TOP) / 2
+    mid_low, mid_high, mid_metal = TRACKS["mid"]
     for column in range(-1, COLUMNS + 1):
         x = column_x(origin, column)
         for device_y in (PAIR_Y, BOTTOM_Y, TOP_Y):
             half.place(hbt, x, device_y)
 
-        # dummies: collector on the supply rail, base and emitter on the half's
-        # first middle line (Metal3), so one VBE across them and no current.  With all three
-        # terminals on one net the HBT model's operating point stalls.
+        # dummies: collector on the supply rail, base and emitter on the middle
+        # track of their block's side, so one VBE across them and no current.  With
+        # all three terminals on one net the HBT model's operating point stalls.
         if column in (-1, COLUMNS):
             for device_y in (PAIR_Y, BOTTOM_Y, TOP_Y):
                 dummy_off(half, x, device_y)
@@ -183,7 +208,8 @@ def draw_half(half, hbt, origin, network, name, indices):
         k = indices[side]
         indices[side] += 1
         node = lambda part: f"{name}.{side}.{part}.{k}"
-        inner = lambda part: f"{name}.{side}.{part}.{k}".replace(f".{side}.", f".{side}.via.", 1)
+        inner = lambda part: f"{name}.{side}.via.{part}.{k}"
+        amperes = INSTANCE_AMPERES
 
         # emitter hop from the tail bus, then output, middle and supply hops
         cuts = hop(half, x, PAIR_Y - PITCH_Y)
@@ -192,105 +218,272 @@ def draw_half(half, hbt, origin, network, name, indices):
         record_hop(network, node("pair.c"), inner("pair.c"), node("bot.e"), cuts)
         diode_short(half, x, BOTTOM_Y)
         cuts = hop(half, x, BOTTOM_Y)
-        low, high = half.line(MID_LINES, side)
-        if side == half.first:
-            mid_tap = inner("mid")
-            record_hop(network, node("bot.c"), inner("bot.c"), node("top.e"), cuts,
-                       (mid_tap, (low + high) / 2 - BOTTOM_Y - field_middle))
-        else:
-            mid_tap = node("top.e")
-            record_hop(network, node("bot.c"), inner("bot.c"), node("top.e"), cuts)
+        mid_tap = inner("mid")
+        record_hop(network, node("bot.c"), inner("bot.c"), node("top.e"), cuts,
+                   (mid_tap, (mid_low + mid_high) / 2 - BOTTOM_Y - field_middle))
         diode_short(half, x, TOP_Y)
         cuts = hop(half, x, TOP_Y)
         record_hop(network, node("top.c"), inner("top.c"), f"{name}.vcc.{half.tag}.{column}", cuts)
+        for part, sign in (("pair.e", 1), ("pair.c", -1), ("bot.e", 1), ("bot.c", -1), ("top.e", 1), ("top.c", -1)):
+            network.inject(node(part), sign * amperes)
 
-        # middle node onto its line: from the hop, or by a Metal3 stub from the top diode's pad
-        line_metal = half.line(LINE_METALS["MID"], side)
-        if side == half.first:
-            counts = half.via(x - 0.6, low + 0.05, x + 0.6, high - 0.05, "Metal2", "Metal3")
-            kit.stack_counts(network, mid_tap, f"{name}.mid{side}.{half.tag}.{column}", counts, mid_tap)
-        else:
-            counts = half.via(x - 0.3, TOP_Y - 0.45, x + 0.3, TOP_Y + 0.45, "Metal2", "Metal3")
-            kit.stack_counts(network, mid_tap, inner("mid"), counts, mid_tap)
-            half.rect("Metal3", x - 0.35, TOP_Y - 0.5, x + 0.35, high)
-            counts = half.via(x - 0.3, low + 0.05, x + 0.3, high - 0.05, "Metal3", line_metal)
-            network.wire(inner("mid"), inner("mid") + ".stub", "Metal3", high - TOP_Y, 0.7)
-            kit.stack_counts(network, inner("mid") + ".stub", f"{name}.mid{side}.{half.tag}.{column}", counts,
-                         inner("mid") + ".stub")
+        # middle node onto its track from the hop
+        counts = half.via(x - 0.6, mid_low + 0.05, x + 0.6, mid_high - 0.05, "Metal2", mid_metal)
+        kit.stack_counts(network, mid_tap, track_node(name, "mid", side, half, column), counts, mid_tap)
+        taps[("mid", side)].append(node("top.e"))
 
-        # output taken at the bottom diode's emitter pad, by a Metal3 stub to its line
-        low, high = half.line(OUT_LINES, side)
-        counts = half.via(x - 0.3, BOTTOM_Y - 0.45, x + 0.3, BOTTOM_Y + 0.45, "Metal2", "Metal3")
-        kit.stack_counts(network, node("bot.e"), inner("out"), counts, inner("out"))
-        stub_low, stub_high = sorted((BOTTOM_Y, (low + high) / 2))
-        half.rect("Metal3", x - 0.35, min(stub_low, low), x + 0.35, max(stub_high, high))
-        network.wire(inner("out"), inner("stub"), "Metal3", stub_high - stub_low, 0.7)
-        counts = half.via(x - 0.3, low + 0.05, x + 0.3, high - 0.05, "Metal3", "Metal4")
-        kit.stack_counts(network, inner("stub"), f"{name}.out{side}.{half.tag}.{column}", counts, inner("stub"))
+        # output taken at the bottom diode's emitter pad, straight up to its track
+        low, high, metal = TRACKS["out"]
+        counts = half.via(x - 0.8, BOTTOM_Y - 0.4, x + 0.8, BOTTOM_Y + 0.4, "Metal2", metal)
+        kit.stack_counts(network, node("bot.e"), track_node(name, "out", side, half, column), counts, inner("out"))
+        taps[("out", side)].append(node("bot.e"))
 
-        # base: side pad, Via1, Metal2 stub to its line
-        half.rect("Metal1", x + 0.9, PAIR_Y - 1.8, x + 2.6, PAIR_Y + BASE_TOP)
-        half.via(x + 1.8, PAIR_Y - 1.75, x + 2.5, PAIR_Y - 1.35, "Metal1", "Metal2")
-        low, high = half.line(BASE_LINES, side)
-        half.rect("Metal2", x + 1.75, min(low, PAIR_Y - 1.8), x + 2.55, max(high, PAIR_Y - 1.3))
-        half.via(x + 1.8, low + 0.05, x + 2.5, high - 0.05, "Metal2", half.line(LINE_METALS["IN"], side))
+        # base: pad on the side away from the centre, straight up to its track
+        away = -1 if column < BLOCK else 1
+        pad = sorted((x + away * 0.9, x + away * 2.6))
+        stack = sorted((x + away * 1.8, x + away * 2.5))
+        half.rect("Metal1", pad[0], PAIR_Y - 1.8, pad[1], PAIR_Y + BASE_TOP)
+        low, high, metal = TRACKS["in"]
+        counts = half.via(stack[0], PAIR_Y - 1.75, stack[1], PAIR_Y - 1.07, "Metal1", metal)
+        base = node("pair.b")
+        kit.stack_counts(network, base, track_node(name, "in", side, half, column), counts, inner("base"))
+        taps[("in", side)].append(base)
 
-    # lines along the half
-    for side in SIDES:
-        for lines, metals, tag in ((MID_LINES, LINE_METALS["MID"], "mid"), (OUT_LINES, ("Metal4", "Metal4"), "out")):
-            low, high = half.line(lines, side)
-            metal = half.line(metals, side)
-            for column in range(COLUMNS - 1):
-                network.wire(f"{name}.{tag}{side}.{half.tag}.{column}", f"{name}.{tag}{side}.{half.tag}.{column + 1}",
+    # track segments along each block
+    for kind in ("in", "out", "mid"):
+        low, high, metal = TRACKS[kind]
+        for first_column, last_column in ((0, BLOCK - 1), (BLOCK, COLUMNS - 1)):
+            side = half.side(first_column)
+            half.rect(metal, column_x(origin, first_column), low, column_x(origin, last_column), high)
+            for column in range(first_column, last_column):
+                network.wire(track_node(name, kind, side, half, column), track_node(name, kind, side, half, column + 1),
                              metal, PITCH_X, high - low)
 
-    # supply rail: Metal2 under TopMetal1, a stack at every column
+    # supply rail: Metal2, TopMetal1 and TopMetal2, stacks at every column
     left, right = column_x(origin, -1) + PAD_LEFT, column_x(origin, COLUMNS) + DUMMY_RISER[1]
-    half.rect("Metal2", left, RAIL_Y + PAD_BOTTOM, right, RAIL_Y + PAD_BOTTOM + RAIL_HEIGHT)
+    inner, outer = RAILS["Metal2"]
+    half.rect("Metal2", left, RAIL_Y + inner, right, RAIL_Y + outer)
+    top_inner, top_outer = RAILS["TopMetal1"]
     for column in range(-1, COLUMNS + 1):
         x = column_x(origin, column)
-        counts = half.via(x - 0.6, RAIL_Y - RAIL_FIELD, x + 0.6, RAIL_Y + RAIL_FIELD, "Metal2", "TopMetal1")
-        kit.stack_counts(network, f"{name}.vcc.{half.tag}.{column}", f"{name}.vcc.{half.tag}.{column}.top",
-                     counts, f"{name}.vcc.{half.tag}.{column}")
+        rail = f"{name}.vcc.{half.tag}.{column}"
+        left_span = RAIL_SPAN_BY_STRAP if column in TAIL_GAPS else RAIL_SPAN
+        right_span = RAIL_SPAN_BY_STRAP if column + 1 in TAIL_GAPS else RAIL_SPAN
+        counts = half.via(x - left_span, RAIL_Y + top_inner + 0.42, x + right_span, RAIL_Y + top_outer - 0.42,
+                          "Metal2", "TopMetal1")
+        kit.stack_counts(network, rail, rail + ".top", counts, rail)
+        counts = half.via(x - left_span, RAIL_Y + top_inner + 0.5, x + right_span, RAIL_Y + top_outer - 0.5,
+                          "TopMetal1", "TopMetal2")
+        kit.stack_counts(network, rail + ".top", rail + ".top2", counts, rail + ".top")
         if column < COLUMNS:
-            for metal, width, suffix in (("Metal2", RAIL_HEIGHT, ""), ("TopMetal1", 2 * TOP_RAIL, ".top")):
-                network.wire(f"{name}.vcc.{half.tag}.{column}{suffix}", f"{name}.vcc.{half.tag}.{column + 1}{suffix}",
-                             metal, PITCH_X, width)
+            step = column_x(origin, column + 1) - x
+            for metal, suffix in (("Metal2", ""), ("TopMetal1", ".top"), ("TopMetal2", ".top2")):
+                low, high = RAILS[metal]
+                network.wire(rail + suffix, f"{name}.vcc.{half.tag}.{column + 1}{suffix}", metal, step, high - low)
 
 
 def column_x(origin, column):
-    """Centre of a column; columns -1 and COLUMNS are the dummies."""
-    return origin + (column + 1) * PITCH_X
+    """Centre of a column; columns -1 and COLUMNS are the dummies, and the
+    right block starts after the centre gap."""
+    return origin + (column + 1) * PITCH_X + (CENTRE_GAP if column >= BLOCK else 0)
+
+
+def centre_x(origin):
+    return (column_x(origin, BLOCK - 1) + column_x(origin, BLOCK)) / 2
 
 
 def gap_node(name, gap):
     """Tail bus node at a gap; the middle one is where the two sides' currents merge."""
-    return f"{name}.tail" if gap == COLUMNS // 2 else f"{name}.tail.gap.{gap}"
+    return f"{name}.tail" if gap == BLOCK else f"{name}.tail.gap.{gap}"
 
 
 def gap_x(origin, gap):
     """Centre of the gap before column gap."""
+    if gap == BLOCK:
+        return centre_x(origin)
     return column_x(origin, gap) - PITCH_X / 2
+
+
+def draw_joins(cell, halves, origin, network, name):
+    """Each net's upper segment joined across the channel to its lower segment,
+    the segments run in from their blocks' last columns.  Returns, for each
+    (kind, side), the node at the middle of its join."""
+    upper, lower = halves
+    middle = centre_x(origin)
+    centre = upper.centre
+    joins = {}
+    for kind in ("in", "out", "mid"):
+        low, high, metal = TRACKS[kind]
+        track_y = (low + high) / 2
+
+        # side n: upper-right and lower-left segments on to one vertical
+        offset, width, vertical_metal = STRAIGHT[kind]
+        x = middle + offset
+        for half, column, reach in ((upper, BLOCK, x - width / 2), (lower, BLOCK - 1, x + width / 2)):
+            last_x = column_x(origin, column)
+            half.rect(metal, min(last_x, reach), low, max(last_x, reach), high)
+            network.wire(track_node(name, kind, "n", half, column), f"{name}.{kind}n.{half.tag}.centre", metal,
+                         abs(x - last_x), high - low)
+        kit.box(cell, vertical_metal, x - width / 2, centre - high, x + width / 2, centre + high)
+        joint = f"{name}.{kind}n.join"
+        for half in halves:
+            network.wire(f"{name}.{kind}n.{half.tag}.centre", joint, vertical_metal, track_y, width)
+        joins[(kind, "n")] = joint
+
+        # side p: upper-left segment, Z across, lower-right segment
+        offset, width, z_metal = CROSSING[kind]
+        ends = []
+        for half, column, x in ((upper, BLOCK - 1, middle + offset), (lower, BLOCK, middle - offset)):
+            last_x = column_x(origin, column)
+            pad = max(width, high - low)
+            reach = x + (width / 2 if column < BLOCK else -width / 2)
+            half.rect(metal, min(last_x, reach), low, max(last_x, reach), high)
+            half.rect(metal, x - width / 2, track_y - pad / 2, x + width / 2, track_y + pad / 2)
+            end = f"{name}.{kind}p.{half.tag}.centre"
+            network.wire(track_node(name, kind, "p", half, column), end, metal, abs(x - last_x), high - low)
+            lower_metal, upper_metal = sorted((metal, z_metal), key=METAL_ORDER.get)
+            enclosure = max(kit.CUT_RULES[kit.CUT_BELOW[m]][2:][0] for m in kit.METALS[METAL_ORDER[lower_metal] + 1:
+                                                                                    METAL_ORDER[upper_metal] + 1])
+            enclosure = max(enclosure, max(kit.CUT_RULES[kit.CUT_BELOW[m]][3] for m in
+                                           kit.METALS[METAL_ORDER[lower_metal] + 1:METAL_ORDER[upper_metal] + 1]))
+            field = (x - width / 2 + enclosure, track_y - pad / 2 + enclosure,
+                     x + width / 2 - enclosure, track_y + pad / 2 - enclosure)
+            counts = half.via(*field, lower_metal, upper_metal)
+            kit.stack_counts(network, end, end + ".z", counts, end)
+            ends.append((x, end + ".z"))
+        (x_upper, upper_end), (x_lower, lower_end) = ends
+        joint = f"{name}.{kind}p.join"
+        kit.box(cell, z_metal, x_upper - width / 2, centre - width / 2, x_upper + width / 2, centre + track_y)
+        kit.box(cell, z_metal, x_upper - width / 2, centre - width / 2, x_lower + width / 2, centre + width / 2)
+        kit.box(cell, z_metal, x_lower - width / 2, centre - track_y, x_lower + width / 2, centre + width / 2)
+        network.wire(upper_end, joint + ".upper", z_metal, track_y, width)
+        network.wire(joint + ".upper", joint, z_metal, abs(x_lower - x_upper) / 2, width)
+        network.wire(joint, joint + ".lower", z_metal, abs(x_lower - x_upper) / 2, width)
+        network.wire(joint + ".lower", lower_end, z_metal, track_y, width)
+        joins[(kind, "p")] = joint
+    return joins
+
+
+METAL_ORDER = {metal: number for number, metal in enumerate(kit.METALS)}
+
+
+def draw_ends(cell, layout, halves, origin, width, network, name):
+    """Neutralisation halves at both ends of the array, the input tracks out to
+    the left edge and the output tracks round to the right edge.  Returns the
+    stage's input and output access shapes and the far ends of every line."""
+    upper, lower = halves
+    centre = upper.centre
+    in_low, in_high, in_metal = TRACKS["in"]
+    out_low, out_high, out_metal = TRACKS["out"]
+    mid_low, mid_high, mid_metal = TRACKS["mid"]
+    cap = kit.pcell(layout, "cmim", w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u")
+    array_left = column_x(origin, -1) + HBT_LEFT
+    array_right = column_x(origin, COLUMNS) + HBT_RIGHT
+    ends = {}
+    pins = {}
+
+    # middle tracks run over the dummy columns, whose risers join them
+    for half in halves:
+        for column, side in ((-1, half.side(0)), (COLUMNS, half.side(COLUMNS - 1))):
+            x = column_x(origin, column)
+            inner_column = 0 if column < 0 else COLUMNS - 1
+            half.rect(mid_metal, min(x, column_x(origin, inner_column)) - 0.5, mid_low,
+                      max(x, column_x(origin, inner_column)) + 0.5, mid_high)
+            ends[("mid", side, half.tag)] = track_node(name, "mid", side, half, inner_column)
+
+    # one capacitor half: bottom plate abutting its input track in half
+    # input_half, top plate strapped on TopMetal1 to the output track of the
+    # other half.  x is the plate's left edge.
+    def capacitor(x, input_half, output_half, tag):
+        plate_bottom = -(CAP_SIZE + CAP_MARGIN - (in_low + 0.1))
+        local = CAP_MARGIN + CAP_SIZE + plate_bottom
+        # place so that the plate's far edge overlaps the input track by 0.1 um
+        y_low, y_high = input_half.span(in_low + 0.1 - (CAP_SIZE + 2 * CAP_MARGIN), in_low + 0.1)
+        kit.place(cell, cap, x + CAP_MARGIN, y_low + CAP_MARGIN)
+        top_low, top_high = y_low + CAP_MARGIN + 0.03, y_high - CAP_MARGIN - 0.03
+        strip_left = x + CAP_MARGIN + 0.03 if tag.endswith("left") else x + CAP_MARGIN + CAP_SIZE - 0.03 - STRIP
+        out_bottom, out_top = output_half.span(out_low, out_high)
+        kit.box(cell, "TopMetal1", strip_left, min(top_low, out_bottom), strip_left + STRIP, max(top_high, out_top))
+        return strip_left
+
+    gaps = {}
+    # left end: INP's plate on the upper input track, its top strapped to OUTP
+    # (lower out, side n); INN's on the lower input track, top to OUTN (upper out, side p)
+    left_caps = [(CAP_LEFT - CAP_MARGIN, upper, lower, "p"), (CAP_LEFT - CAP_MARGIN + CAP_PITCH, lower, upper, "n")]
+    for x, input_half, output_half, input_side in left_caps:
+        strip = capacitor(x, input_half, output_half, "left" if input_side == "p" else "right")
+        output_side = output_half.first
+        track = track_node(name, "out", output_side, output_half, 0)
+        end = f"{name}.out{output_side}.{output_half.tag}.left"
+        output_half.rect(out_metal, strip, out_low, column_x(origin, 0), out_high)
+        network.wire(track, end, out_metal, column_x(origin, 0) - strip - STRIP / 2, out_high - out_low)
+        ends[("out", output_side, output_half.tag)] = end
+
+    # input tracks from the left edge to the first columns
+    for half in halves:
+        side = half.first
+        feed = f"{name}.in{side}.feed"
+        half.rect(in_metal, 0, in_low, column_x(origin, 0) + 0.5, in_high)
+        network.wire(feed, track_node(name, "in", side, half, 0), in_metal, column_x(origin, 0), in_high - in_low)
+        ends[("in", side, half.tag)] = feed
+        low, high = half.span(in_low, in_high)
+        pins["INP" if side == "p" else "INN"] = [(in_metal, pya.DBox(0, low, PORT_WIDTH, high))]
+
+    # right end: INN's plate on the upper input track (side n), top to OUTN
+    # (lower out, side p); INP's on the lower input track, top to OUTP (upper out)
+    first_cap = array_right + 0.6
+    right_caps = [(first_cap, upper, lower, "n"), (first_cap + CAP_PITCH, lower, upper, "p")]
+    for x, input_half, output_half, input_side in right_caps:
+        capacitor(x, input_half, output_half, "left" if input_side == "n" else "right")
+        reach = x + CAP_MARGIN + CAP_SIZE
+        input_half.rect(in_metal, column_x(origin, COLUMNS - 1), in_low, reach, in_high)
+        track = track_node(name, "in", input_side, input_half, COLUMNS - 1)
+        end = f"{name}.in{input_side}.{input_half.tag}.right"
+        network.wire(track, end, in_metal, reach - column_x(origin, COLUMNS - 1), in_high - in_low)
+        ends[("in", input_side, input_half.tag)] = end
+
+    # outputs: right along the output track, down or up to the input track's
+    # height near the edge, and out on the input track's metal
+    exit_x = width - TOP_WIDTH - 1.64 - STRIP
+    for half in halves:
+        side = OTHER[half.first]
+        net = "OUTP" if side == "n" else "OUTN"
+        last = column_x(origin, COLUMNS - 1)
+        half.rect(out_metal, last, out_low, exit_x + STRIP, out_high)
+        half.rect(out_metal, exit_x, in_low, exit_x + STRIP, out_high)
+        half.rect(in_metal, exit_x, in_low, exit_x + STRIP, in_high + 1.0)
+        counts = half.via(exit_x + 0.42, in_low + 0.42, exit_x + STRIP - 0.42, in_high + 0.58, in_metal, out_metal)
+        half.rect(in_metal, exit_x, in_low, width, in_high)
+        track = track_node(name, "out", side, half, COLUMNS - 1)
+        corner = f"{name}.out{side}.exit"
+        network.wire(track, corner, out_metal, exit_x + STRIP / 2 - last, out_high - out_low)
+        network.wire(corner, corner + ".down", out_metal, (out_low + out_high - in_low - in_high) / 2, STRIP)
+        kit.stack_counts(network, corner + ".down", corner + ".port", counts, corner + ".down")
+        tap = f"{name}.{side}.tap"
+        network.wire(corner + ".port", tap, in_metal, width - exit_x - STRIP / 2, in_high - in_low)
+        ends[("out", side, half.tag)] = tap
+        low, high = half.span(in_low, in_high)
+        pins[net] = [(in_metal, pya.DBox(width - PORT_WIDTH, low, width, high))]
+    return pins, ends
 
 
 def draw(layout, network, name):
     cell = layout.create_cell(f"gain_stage_{name}")
     hbt = kit.pcell(layout, "npn13G2", Nx=1)
 
-    # vertical plan, from the bottom: VSS rail, BIAS line, tail, lower rail, array, upper rail
-    rail_edge = RAIL_Y + PAD_BOTTOM + RAIL_HEIGHT
-    centre = kit.snap(tail.HEIGHT + rail_edge)
-    height = kit.snap(centre + rail_edge)
+    # vertical plan, from the bottom: tail block, lower rail, array, upper rail
+    centre = kit.snap(tail.HEIGHT + RAIL_EDGE)
+    height = kit.snap(centre + RAIL_EDGE)
     origin = ARRAY_LEFT - HBT_LEFT
     array_right = column_x(origin, COLUMNS) + HBT_RIGHT
-    cap_x = array_right + CAP_OFFSET
-    width = kit.snap(cap_x + EDGE_AFTER_CAP)
+    width = kit.snap(array_right + EDGE_AFTER_ARRAY)
 
     # the two halves, mirrored, the lower with its sides swapped
     indices = {"p": 0, "n": 0}
+    taps = {(kind, side): [] for kind in ("in", "out", "mid") for side in SIDES}
     halves = [Half(cell, centre, 1, "p"), Half(cell, centre, -1, "n")]
     for half in halves:
-        draw_half(half, hbt, origin, network, name, indices)
+        draw_half(half, hbt, origin, network, name, indices, taps)
 
     # channel: Metal1 bus joining both halves' emitter fields, stacks up to the tail straps
     first_gap, last_gap = gap_x(origin, 0), gap_x(origin, COLUMNS)
@@ -299,103 +492,61 @@ def draw(layout, network, name):
     for column in range(COLUMNS):
         for tag in ("u", "l"):
             network.wire(f"{name}.tail.{tag}.{column}", f"{name}.tail.bus.{column}", "Metal1", field_offset, HOP_WIDTH)
-        network.wire(gap_node(name, column), f"{name}.tail.bus.{column}", "Metal1", PITCH_X / 2, 2 * TAIL_BUS)
-        network.wire(f"{name}.tail.bus.{column}", gap_node(name, column + 1), "Metal1", PITCH_X / 2, 2 * TAIL_BUS)
+        x = column_x(origin, column)
+        network.wire(gap_node(name, column), f"{name}.tail.bus.{column}", "Metal1", x - gap_x(origin, column),
+                     2 * TAIL_BUS)
+        network.wire(f"{name}.tail.bus.{column}", gap_node(name, column + 1), "Metal1",
+                     gap_x(origin, column + 1) - x, 2 * TAIL_BUS)
     for gap in TAIL_GAPS:
         x = gap_x(origin, gap)
-        kit.record_stack(network, cell, (x - 0.5, centre - 0.6, x + 0.5, centre + 0.6), "Metal1", "Metal5",
-                     gap_node(name, gap), f"{name}.tail.top.{gap}")
+        kit.record_stack(network, cell, (x - 0.5, centre - 0.6, x + 0.5, centre + 0.6), "Metal1", tail.STRAP_METAL,
+                         gap_node(name, gap), f"{name}.tail.top.{gap}")
 
-    # left end: inputs and middle nodes joined across the halves
+    # joins at the centre, capacitors and ports at the ends
+    joins = draw_joins(cell, halves, origin, network, name)
+    pins, ends = draw_ends(cell, layout, halves, origin, width, network, name)
+
+    # lines along the array, for the strap report
     upper, lower = halves
-    for net, side in (("INP", "p"), ("INN", "n"), ("MIDP", "p"), ("MIDN", "n")):
-        x = LEFT_VERTICALS[net]
-        lines = BASE_LINES if net.startswith("IN") else MID_LINES
-        ends = []
-        for half in halves:
-            low, high = half.line(lines, side)
-            line_metal = half.line(LINE_METALS[net[:-1]], side)
-            if net.startswith("MID"):
-                end = column_x(origin, COLUMNS) + 0.65
-            elif side == half.first:
-                end = cap_x - 0.15
-            else:
-                end = column_x(origin, COLUMNS - 1) + 2.6
-            half.rect(line_metal, x, low, end, high)
-            half.via(x + 0.05, low + 0.05, x + VERTICAL_WIDTH - 0.05, high - 0.05, line_metal, VERTICAL_METAL)
-            ends.append(half.y((low + high) / 2))
-        if net.startswith("IN"):
-            port_y = centre + (PORT_OFFSET if side == "p" else -PORT_OFFSET)
-            ends.append(port_y + 0.95 if side == "p" else port_y - 0.95)
-            middle = x + VERTICAL_WIDTH / 2
-            kit.via(cell, middle - 0.46, port_y - 0.46, middle + 0.46, port_y + 0.46, VERTICAL_METAL, "TopMetal2")
-            kit.box(cell, "TopMetal2", 0, port_y - TOP_WIDTH / 2, middle + TOP_WIDTH / 2, port_y + TOP_WIDTH / 2)
-        kit.box(cell, VERTICAL_METAL, x, min(ends) - 0.3, x + VERTICAL_WIDTH, max(ends) + 0.3)
-        if net.startswith("MID"):
-            for half in halves:
-                low, high = half.line(lines, side)
-                network.wire(f"{name}.mid{side}.{half.tag}.0", f"{name}.mid{side}.{half.tag}.left",
-                             half.line(LINE_METALS["MID"], side), column_x(origin, 0) - x, high - low)
-            network.wire(f"{name}.mid{side}.u.left", f"{name}.mid{side}.l.left", VERTICAL_METAL,
-                         abs(ends[0] - ends[1]), VERTICAL_WIDTH)
+    nets = {("in", "p"): "INP", ("in", "n"): "INN", ("out", "p"): "OUTN", ("out", "n"): "OUTP",
+            ("mid", "p"): "MIDP", ("mid", "n"): "MIDN"}
+    for (kind, side), net in nets.items():
+        first_end, second_end = ends[(kind, side, "u")], ends[(kind, side, "l")]
+        if kind == "in":
+            feed = f"{name}.in{side}.feed"
+        elif kind == "out":
+            feed = f"{name}.{side}.tap"
+        else:
+            feed = joins[(kind, side)]
+        network.line(f"{name}.{net}", feed, taps[(kind, side)], [first_end, second_end])
 
-    # right end: outputs joined across the halves on TopMetal1, leaving on TopMetal2
-    for net, side in (("OUTP", "n"), ("OUTN", "p")):
-        x = array_right + OUT_VERTICALS[net]
-        middle = x + TOP_WIDTH / 2
-        ends = []
-        for half in halves:
-            low, high = half.line(OUT_LINES, side)
-            half.rect("Metal4", column_x(origin, 0) - 0.35, low, middle + 0.5, high)
-            counts = half.via(middle - 0.5, (low + high) / 2 - 0.25, middle + 0.5, (low + high) / 2 + 0.25,
-                              "Metal4", "TopMetal1")
-            end = f"{name}.out{side}.{half.tag}.end"
-            network.wire(f"{name}.out{side}.{half.tag}.{COLUMNS - 1}", end, "Metal4",
-                         middle - column_x(origin, COLUMNS - 1), high - low)
-            kit.stack_counts(network, end, end + ".top", counts, end)
-            ends.append(half.y((low + high) / 2))
-        port_y = centre + (PORT_OFFSET if net == "OUTP" else -PORT_OFFSET)
-        kit.box(cell, "TopMetal1", x, min(ends) - 0.7, x + TOP_WIDTH, max(ends) + 0.7)
-        for half, y in zip(halves, ends):
-            network.wire(f"{name}.out{side}.{half.tag}.end.top", f"{name}.out{side}.exit", "TopMetal1",
-                         abs(y - port_y), TOP_WIDTH)
-        counts = kit.via(cell, middle - 0.46, port_y - 0.46, middle + 0.46, port_y + 0.46, "TopMetal1", "TopMetal2")
-        network.cuts(f"{name}.out{side}.exit", f"{name}.out{side}.exit.top", "TopVia2", counts["TopVia2"])
-        network.wire(f"{name}.out{side}.exit.top", f"{name}.{side}.tap", "TopMetal2", width - middle, TOP_WIDTH)
-        plate = cap_x + CAP_SIZE / 2
-        kit.box(cell, "TopMetal2", min(middle, plate) - TOP_WIDTH / 2, port_y - TOP_WIDTH / 2, width,
-                port_y + TOP_WIDTH / 2)
-
-        # neutralisation: top plate on this output, bottom plate on the opposite input
-        cap = kit.pcell(layout, "cmim", w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u")
-        kit.place(cell, cap, cap_x, port_y - CAP_SIZE / 2)
-        kit.via(cell, plate - 0.46, port_y - 0.46, plate + 0.46, port_y + 0.46, "TopMetal1", "TopMetal2")
-        input_half = upper if net == "OUTP" else lower
-        low, high = input_half.line(BASE_LINES, input_half.first)
-        input_half.via(cap_x - 0.5, (low + high) / 2 - 0.15, cap_x - 0.2, (low + high) / 2 + 0.15, "Metal4", "Metal5")
-
-    # supply: TopMetal1 rails over both halves, joined at both edges
+    # supply: rails over both halves, joined at both edges on TopMetal1 and TopMetal2
     for half in halves:
-        half.rect("TopMetal1", 0, RAIL_Y - TOP_RAIL, width, RAIL_Y + TOP_RAIL)
+        for metal in ("TopMetal1", "TopMetal2"):
+            low, high = RAILS[metal]
+            half.rect(metal, 0, RAIL_Y + low, width, RAIL_Y + high)
     for left in (0, width - TOP_WIDTH):
-        kit.box(cell, "TopMetal1", left, centre - RAIL_Y - TOP_RAIL, left + TOP_WIDTH, centre + RAIL_Y + TOP_RAIL)
+        for metal in ("TopMetal1", "TopMetal2"):
+            low, high = RAILS[metal]
+            kit.box(cell, metal, left, centre - RAIL_Y - high, left + TOP_WIDTH, centre + RAIL_Y + high)
     for half in halves:
-        network.wire(f"{name}.vcc.{half.tag}.-1.top", f"{name}.vcc.{half.tag}.left", "TopMetal1",
-                     origin - TOP_WIDTH / 2, 2 * TOP_RAIL)
-        network.wire(f"{name}.vcc.{half.tag}.{COLUMNS}.top", f"{name}.vcc.{half.tag}.right", "TopMetal1",
-                     width - TOP_WIDTH / 2 - column_x(origin, COLUMNS), 2 * TOP_RAIL)
-        network.wire(f"{name}.vcc.{half.tag}.left", f"{name}.vcc", "TopMetal1", RAIL_Y, TOP_WIDTH)
-    network.wire(f"{name}.vcc.u.right", f"{name}.vcc.l.right", "TopMetal1", 2 * RAIL_Y, TOP_WIDTH)
+        for metal, suffix in (("TopMetal1", ".top"), ("TopMetal2", ".top2")):
+            low, high = RAILS[metal]
+            network.wire(f"{name}.vcc.{half.tag}.-1{suffix}", f"{name}.vcc.{half.tag}.left{suffix}", metal,
+                         origin - TOP_WIDTH / 2, high - low)
+            network.wire(f"{name}.vcc.{half.tag}.{COLUMNS}{suffix}", f"{name}.vcc.{half.tag}.right{suffix}", metal,
+                         width - TOP_WIDTH / 2 - column_x(origin, COLUMNS), high - low)
+            network.wire(f"{name}.vcc.{half.tag}.left{suffix}", f"{name}.vcc{suffix}", metal, RAIL_Y, TOP_WIDTH)
+            network.wire(f"{name}.vcc.u.right{suffix}" if half.tag == "u" else f"{name}.vcc.l.right{suffix}",
+                         f"{name}.vcc.right{suffix}", metal, RAIL_Y, TOP_WIDTH)
+    network.wire(f"{name}.vcc.top", f"{name}.vcc", "TopMetal1", 0.0, TOP_WIDTH)
+    network.wire(f"{name}.vcc.top2", f"{name}.vcc", "TopMetal2", 0.0, TOP_WIDTH)
+    network.wire(f"{name}.vcc.right.top", f"{name}.vcc.right.top2", "TopMetal2", 0.0, TOP_WIDTH)
 
-    pins = {
-        "VCC": [("TopMetal1", pya.DBox(0, centre + RAIL_Y - TOP_RAIL, width, centre + RAIL_Y + TOP_RAIL)),
-                ("TopMetal1", pya.DBox(0, centre - RAIL_Y - TOP_RAIL, width, centre - RAIL_Y + TOP_RAIL))],
-        "INP": [("TopMetal2", pya.DBox(0, centre + PORT_OFFSET - 1, TOP_WIDTH, centre + PORT_OFFSET + 1))],
-        "INN": [("TopMetal2", pya.DBox(0, centre - PORT_OFFSET - 1, TOP_WIDTH, centre - PORT_OFFSET + 1))],
-        "OUTP": [("TopMetal2", pya.DBox(width - TOP_WIDTH, centre + PORT_OFFSET - 1, width, centre + PORT_OFFSET + 1))],
-        "OUTN": [("TopMetal2", pya.DBox(width - TOP_WIDTH, centre - PORT_OFFSET - 1, width, centre - PORT_OFFSET + 1))],
-    }
+    top_low, top_high = RAILS["TopMetal1"]
+    pins["VCC"] = [("TopMetal1", pya.DBox(0, centre + RAIL_Y + top_low, width, centre + RAIL_Y + top_high)),
+                   ("TopMetal1", pya.DBox(0, centre - RAIL_Y - top_high, width, centre - RAIL_Y - top_low))]
     straps = [(gap_x(origin, gap), f"{name}.tail.top.{gap}") for gap in TAIL_GAPS]
-    pins.update(tail.draw(cell, network, name, gap_x(origin, COLUMNS // 2), straps, centre, width, height))
+    pins.update(tail.draw(cell, network, name, centre_x(origin), straps, centre, width, height))
     kit.box(cell, "prBoundary", 0, 0, width, height)
     return kit.Block(cell, width, height, pins)

@@ -7,7 +7,9 @@ import kit
 FINGERS = 84
 FINGER_PITCH = 0.88
 FINGER_LENGTH = 12.5
-STRAP_WIDTH = 1.5
+# straps cross the array between columns, under its Metal5 input tracks
+STRAP_METAL = "Metal4"
+STRAP_WIDTH = 1.0
 SOURCE_STRIP = (2.0, 4.0)
 DRAIN_STRIP = (9.0, 11.0)
 VSS_STRAPS = 8
@@ -74,10 +76,10 @@ def draw(cell, network, name, middle, straps, centre, width, height):
 
     # tail straps from the channel bus down to the drain strip
     for number, (x, node) in enumerate(straps):
-        kit.box(cell, "Metal5", x - STRAP_WIDTH / 2, fet_y + DRAIN_STRIP[0] + 0.5, x + STRAP_WIDTH / 2, centre)
+        kit.box(cell, STRAP_METAL, x - STRAP_WIDTH / 2, fet_y + DRAIN_STRIP[0] + 0.5, x + STRAP_WIDTH / 2, centre)
         kit.record_stack(network, cell, (x - 0.5, fet_y + DRAIN_STRIP[0] + 0.5, x + 0.5, fet_y + DRAIN_STRIP[1] - 0.5),
-                         "Metal2", "Metal5", f"{name}.tail.drain.{number}", f"{name}.tail.strap.{number}")
-        network.wire(f"{name}.tail.strap.{number}", node, "Metal5", centre - fet_y - DRAIN_STRIP[1], STRAP_WIDTH)
+                         "Metal2", STRAP_METAL, f"{name}.tail.drain.{number}", f"{name}.tail.strap.{number}")
+        network.wire(f"{name}.tail.strap.{number}", node, STRAP_METAL, centre - fet_y - DRAIN_STRIP[1], STRAP_WIDTH)
 
     # bleed beside the fingers, turned so that both ends face them
     bleed = kit.pcell(layout, "rhigh", w="0.5u", l="31u", b=9)

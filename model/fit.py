@@ -171,6 +171,15 @@ def instance(netlist_text, name, label):
     raise FitError(f"subcircuit {name} has no instance {label}")
 
 
+def instances_named(netlist_text, name, prefix):
+    """Every instance line of a subcircuit whose label starts with prefix."""
+    found = [line.split() for line in subcircuit(netlist_text, name).splitlines()
+             if line.split() and line.split()[0].lower().startswith(prefix.lower())]
+    if not found:
+        raise FitError(f"subcircuit {name} has no instance {prefix}*")
+    return found
+
+
 def device_call(fields, nodes):
     """The instance's model and parameters on new nodes."""
     words = [word for word in fields[1:] if "=" not in word]
@@ -350,13 +359,14 @@ vsub sub 0 0
 .nodeset v(e)={vdd - DIODE_ANODE - 0.8:.4f}"""
     diode_fit = junction(folder, header, netlist, "diode", diode_circuit, "v(a) - v(e)", temperature)
 
-    # neutralisation capacitor as drawn
-    neutral = device_call(instance(text, "gain_stage", "xcnp"), ["a", "0"])
+    # neutralisation capacitors of one side as drawn, in parallel
+    neutral = "\n".join(f"x{number} {device_call(fields, ['a', '0'])}"
+                         for number, fields in enumerate(instances_named(text, "gain_stage", "xcnp"), start=1))
     output = run(folder, "neutral", f"""* neutral
 .include {header}
 .include {netlist}
 .option num_threads=1
-x1 {neutral}
+{neutral}
 va a 0 dc {base:.4f} ac 1
 .control
 set num_threads=1

@@ -69,7 +69,9 @@ class Corner:
 
 
 def wiring(netlist_text):
-    """Drawn capacitance of each net, its coupling to its complement counted twice."""
+    """Drawn capacitance of each net, its coupling to its complement counted twice.
+    An RC extraction cuts a net into pieces NET__*, which are summed here; a
+    capacitor between two pieces of one net loads nothing."""
     body = re.search(r"^\.subckt\s+fixgain\b.*?^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not body:
         raise fit.FitError("the netlist has no subcircuit fixgain")
@@ -82,7 +84,9 @@ def wiring(netlist_text):
             value = float(fields[3])
         except ValueError:
             raise fit.FitError(f"unreadable capacitor: {line}")
-        first, second = fields[1].lower(), fields[2].lower()
+        first, second = (piece.lower().split("__")[0] for piece in fields[1:3])
+        if first == second:
+            continue
         pair = complement(first) == second
         for net in (first, second):
             totals[net] = totals.get(net, 0.0) + value * (2 if pair else 1)

@@ -137,8 +137,12 @@ def test_device_and_dummies_from_the_stage():
     pair = fit.device_call(fit.instance(text, "gain_stage", "xqinp"), ["c", "b", "e", "sub"])
     assert pair == "c b e sub hbt14"
     assert fit.instances(text, "hbt14") == 14
-    neutral = fit.device_call(fit.instance(text, "gain_stage", "xcnp"), ["a", "0"])
-    assert neutral == "a 0 cap_cmim w=7.2u l=7.2u"
+    neutral = fit.device_call(fit.instance(text, "gain_stage", "xcnp1"), ["a", "0"])
+    assert neutral == "a 0 cap_cmim w=5.1u l=5.1u"
+    halves = [fit.device_call(fields, ["a", "0"]) for fields in fit.instances_named(text, "gain_stage", "xcnp")]
+    assert halves == ["a 0 cap_cmim w=5.1u l=5.1u", "a 0 cap_cmim w=4u l=4u"]
+    with pytest.raises(fit.FitError):
+        fit.instances_named(text, "gain_stage", "xcnq")
     with pytest.raises(fit.FitError):
         fit.instance(text, "gain_stage", "xqmissing")
     with pytest.raises(fit.FitError):
@@ -155,6 +159,15 @@ def test_wiring_counts_the_complement_twice():
                                                   for group in nets for net in group if net.lower() not in totals}})
     assert parameters["cw_out1"] * 1e15 == pytest.approx((18 + 14) / 2)
     assert parameters["cw_mid1"] * 1e15 == pytest.approx((1 + 3) / 2)
+
+
+def test_wiring_sums_the_pieces_of_a_net():
+    # the same nets as extracted.spice, cut into pieces as an RC extraction writes them
+    totals = macro.wiring((CASES / "extracted_rc.spice").read_text())
+    assert totals["m1p"] * 1e15 == pytest.approx(10 + 2 * 4)
+    assert totals["m1n"] * 1e15 == pytest.approx(10 + 2 * 4)
+    assert totals["xs1_midn"] * 1e15 == pytest.approx(3)
+    assert not any("__" in net for net in totals)
 
 
 def test_wiring_rejects_an_unextracted_netlist():

@@ -20,6 +20,8 @@ xq14 C B E SUB npn13G2 Nx=1
 xqinp OUTN INP TAIL VSS hbt14
 xqinn OUTP INN TAIL VSS hbt14
 xdump1 VCC MIDP MIDP VSS npn13G2 Nx=1
-xcnp OUTP INP cap_cmim
-+ w=7.2u l=7.2u
+xcnp1 OUTP INP cap_cmim
++ w=5.1u l=5.1u
+xcnp2 OUTP INP cap_cmim w=4u l=4u
+xcnn1 OUTN INN cap_cmim w=5.1u l=5.1u
 .ends gain_stage
