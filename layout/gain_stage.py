@@ -40,6 +40,11 @@ HOP_WIDTH = PAD_RIGHT - PAD_LEFT
 HOP_LENGTH = PITCH_Y + PAD_BOTTOM - (FIELD_BOTTOM + FIELD_TOP) / 2
 LIFT = (FIELD_BOTTOM + FIELD_TOP - COLLECTOR_BOTTOM - COLLECTOR_TOP) / 2
 
+# The output hop, pair collector to bottom diode emitter, is in series with the
+# pair's collector and so with no part of the gain.  It is drawn narrow, since
+# every square of it loads an output.
+OUTPUT_HOP = 0.7
+
 # rows of a half, from the channel centre line outward
 GAP = 0.3
 PAIR_Y = PITCH_Y - FIELD_BOTTOM + 0.05 + GAP / 2
@@ -51,7 +56,7 @@ TAIL_BUS = GAP / 2 + FIELD_TOP - FIELD_BOTTOM + 0.1
 # one track a kind in each half, split at the centre between the two sides:
 # (bottom, top, metal), measured outward from the channel centre line
 TRACKS = {
-    "in": (PAIR_Y - 2.45, PAIR_Y - 0.75, "Metal5"),
+    "in": (PAIR_Y - 2.45, PAIR_Y + 0.55, "Metal5"),
     "out": (BOTTOM_Y - 0.82, BOTTOM_Y + 0.82, "TopMetal1"),
     "mid": (TOP_Y - 2.5, TOP_Y - 1.0, "Metal3"),
 }
@@ -61,8 +66,10 @@ TRACKS = {
 # p's cross it on a Z of a metal of their own, from the end of the upper-left
 # segment to the start of the lower-right one, through a via field at each end.
 # (kind, side): x from the centre, width, metal; a Z's x is its left vertical's
-STRAIGHT = {"out": (0.0, 1.64, "TopMetal1"), "in": (1.5, 1.0, "Metal5"), "mid": (-1.4, 1.0, "Metal3")}
-CROSSING = {"out": (-3.6, 2.0, "TopMetal2"), "in": (-3.0, 1.2, "Metal4"), "mid": (-2.95, 1.4, "Metal2")}
+STRAIGHT = {"out": (0.0, 1.64, "TopMetal1"), "in": (1.4, 1.2, "Metal5"), "mid": (-1.4, 1.0, "Metal3")}
+CROSSING = {"out": (-3.6, 2.0, "TopMetal2"), "in": (-3.2, 1.6, "Metal4"), "mid": (-2.95, 1.4, "Metal2")}
+# a Z's via fields reach back along its segment, for more cuts
+PAD_BACK = {"out": 3.0, "in": 1.8, "mid": 0.0}
 
 # stage edges: input and output access on the input track's metal
 PORT_WIDTH = TRACKS["in"][1] - TRACKS["in"][0]
@@ -87,11 +94,13 @@ RAIL_SPAN_BY_STRAP = 2.4
 # dummy collector riser, beside the emitter pad
 DUMMY_RISER = (1.2, 1.6)
 
-# neutralisation: each 78 fF capacitor is two halves of 39 fF, one at each end
-# of the array where both its nets end, each plate abutting its input track
-CAP_SIZE = 5.1
+# neutralisation: each 101 fF capacitor is two halves of 51 fF, one at each end
+# of the array where both its nets end, each plate abutting its input track.
+# Both tracks of an input pass between the plates, and each plate keeps 1.2 um
+# from the other input's track, which sets CAP_Y.
+CAP_X, CAP_Y = 7.3, 4.6
 CAP_MARGIN = 0.6
-CAP_PITCH = CAP_SIZE + 2 * CAP_MARGIN + 0.4
+CAP_PITCH = CAP_X + 2 * CAP_MARGIN + 1.5
 CAP_LEFT = TOP_WIDTH + 1.64 + CAP_MARGIN
 ARRAY_LEFT = CAP_LEFT + 2 * CAP_PITCH - CAP_MARGIN + 0.2
 STRIP = 1.64
@@ -137,30 +146,30 @@ class Half:
         return kit.place(self.cell, child, x, self.y(y), 0, self.outward < 0)
 
 
-def hop(half, x, device_y):
+def hop(half, x, device_y, half_width=PAD_RIGHT):
     """Via1 field above the collector strip of the device at device_y and Metal2 up
     to the pad one pitch beyond.  Returns the Via1 count."""
-    counts = half.via(x + FIELD_LEFT, device_y + FIELD_BOTTOM, x + FIELD_RIGHT, device_y + FIELD_TOP,
-                      "Metal1", "Metal2")
-    half.rect("Metal1", x + PAD_LEFT, device_y + COLLECTOR_BOTTOM, x + PAD_RIGHT, device_y + FIELD_BOTTOM)
-    half.rect("Metal2", x + PAD_LEFT, device_y + FIELD_BOTTOM - 0.05, x + PAD_RIGHT, device_y + PITCH_Y + PAD_BOTTOM)
+    field = min(half_width - 0.05, FIELD_RIGHT)
+    counts = half.via(x - field, device_y + FIELD_BOTTOM, x + field, device_y + FIELD_TOP, "Metal1", "Metal2")
+    half.rect("Metal1", x - half_width, device_y + COLLECTOR_BOTTOM, x + half_width, device_y + FIELD_BOTTOM)
+    half.rect("Metal2", x - half_width, device_y + FIELD_BOTTOM - 0.05, x + half_width, device_y + PITCH_Y + PAD_BOTTOM)
     return counts["Via1"]
 
 
-def record_hop(network, strip, field, pad, cuts, tap=None, lift=LIFT):
+def record_hop(network, strip, field, pad, cuts, tap=None, lift=LIFT, width=HOP_WIDTH):
     """A hop's resistance: Metal1 from a collector strip up to the field, its
     cuts, Metal2 to the pad, split at tap = (node, distance from the field
     centre) if given.  An emitter hop's Metal1 belongs to the tail bus."""
     if lift:
-        network.wire(strip, field + ".lift", "Metal1", lift, HOP_WIDTH)
+        network.wire(strip, field + ".lift", "Metal1", lift, width)
         strip = field + ".lift"
     network.cuts(strip, field, "Via1", cuts)
     if tap is None:
-        network.wire(field, pad, "Metal2", HOP_LENGTH, HOP_WIDTH)
+        network.wire(field, pad, "Metal2", HOP_LENGTH, width)
     else:
         node, distance = tap
-        network.wire(field, node, "Metal2", distance, HOP_WIDTH)
-        network.wire(node, pad, "Metal2", HOP_LENGTH - distance, HOP_WIDTH)
+        network.wire(field, node, "Metal2", distance, width)
+        network.wire(node, pad, "Metal2", HOP_LENGTH - distance, width)
 
 
 def diode_short(half, x, device_y):
@@ -214,8 +223,8 @@ def draw_half(half, hbt, origin, network, name, indices, taps):
         # emitter hop from the tail bus, then output, middle and supply hops
         cuts = hop(half, x, PAIR_Y - PITCH_Y)
         record_hop(network, f"{name}.tail.{half.tag}.{column}", inner("pair.e"), node("pair.e"), cuts, lift=0)
-        cuts = hop(half, x, PAIR_Y)
-        record_hop(network, node("pair.c"), inner("pair.c"), node("bot.e"), cuts)
+        cuts = hop(half, x, PAIR_Y, OUTPUT_HOP / 2)
+        record_hop(network, node("pair.c"), inner("pair.c"), node("bot.e"), cuts, width=OUTPUT_HOP)
         diode_short(half, x, BOTTOM_Y)
         cuts = hop(half, x, BOTTOM_Y)
         mid_tap = inner("mid")
@@ -233,15 +242,19 @@ def draw_half(half, hbt, origin, network, name, indices, taps):
         taps[("mid", side)].append(node("top.e"))
 
         # output taken at the bottom diode's emitter pad, straight up to its track
+        # through as many cuts as the pad holds; TopMetal1 overhangs the track
         low, high, metal = TRACKS["out"]
-        counts = half.via(x - 0.8, BOTTOM_Y - 0.4, x + 0.8, BOTTOM_Y + 0.4, "Metal2", metal)
+        counts = half.via(x - 0.87, BOTTOM_Y - 0.73, x + 0.87, BOTTOM_Y + 0.72, "Metal2", metal)
         kit.stack_counts(network, node("bot.e"), track_node(name, "out", side, half, column), counts, inner("out"))
         taps[("out", side)].append(node("bot.e"))
 
-        # base: pad on the side away from the centre, straight up to its track
+        # base: pad on the side away from the centre, straight up to its track,
+        # kept short beside a tail strap
         away = -1 if column < BLOCK else 1
-        pad = sorted((x + away * 0.9, x + away * 2.6))
-        stack = sorted((x + away * 1.8, x + away * 2.5))
+        strap_side = column if away < 0 else column + 1
+        reach = 2.6 if strap_side in TAIL_GAPS else 3.05
+        pad = sorted((x + away * 0.9, x + away * reach))
+        stack = sorted((x + away * 1.8, x + away * (reach - 0.05)))
         half.rect("Metal1", pad[0], PAIR_Y - 1.8, pad[1], PAIR_Y + BASE_TOP)
         low, high, metal = TRACKS["in"]
         counts = half.via(stack[0], PAIR_Y - 1.75, stack[1], PAIR_Y - 1.07, "Metal1", metal)
@@ -337,8 +350,9 @@ def draw_joins(cell, halves, origin, network, name):
             last_x = column_x(origin, column)
             pad = max(width, high - low)
             reach = x + (width / 2 if column < BLOCK else -width / 2)
+            back = x - (width / 2 + PAD_BACK[kind] if column < BLOCK else -width / 2 - PAD_BACK[kind])
             half.rect(metal, min(last_x, reach), low, max(last_x, reach), high)
-            half.rect(metal, x - width / 2, track_y - pad / 2, x + width / 2, track_y + pad / 2)
+            half.rect(metal, min(back, reach), track_y - pad / 2, max(back, reach), track_y + pad / 2)
             end = f"{name}.{kind}p.{half.tag}.centre"
             network.wire(track_node(name, kind, "p", half, column), end, metal, abs(x - last_x), high - low)
             lower_metal, upper_metal = sorted((metal, z_metal), key=METAL_ORDER.get)
@@ -346,8 +360,8 @@ def draw_joins(cell, halves, origin, network, name):
                                                                                     METAL_ORDER[upper_metal] + 1])
             enclosure = max(enclosure, max(kit.CUT_RULES[kit.CUT_BELOW[m]][3] for m in
                                            kit.METALS[METAL_ORDER[lower_metal] + 1:METAL_ORDER[upper_metal] + 1]))
-            field = (x - width / 2 + enclosure, track_y - pad / 2 + enclosure,
-                     x + width / 2 - enclosure, track_y + pad / 2 - enclosure)
+            field = (min(back, reach) + enclosure, track_y - pad / 2 + enclosure,
+                     max(back, reach) - enclosure, track_y + pad / 2 - enclosure)
             counts = half.via(*field, lower_metal, upper_metal)
             kit.stack_counts(network, end, end + ".z", counts, end)
             ends.append((x, end + ".z"))
@@ -376,7 +390,8 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
     in_low, in_high, in_metal = TRACKS["in"]
     out_low, out_high, out_metal = TRACKS["out"]
     mid_low, mid_high, mid_metal = TRACKS["mid"]
-    cap = kit.pcell(layout, "cmim", w=f"{CAP_SIZE}u", l=f"{CAP_SIZE}u")
+    cap = kit.pcell(layout, "cmim", w=f"{CAP_X}u", l=f"{CAP_Y}u")
+    top_plate = pya.Region(cap.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox().to_dtype(layout.dbu)
     array_left = column_x(origin, -1) + HBT_LEFT
     array_right = column_x(origin, COLUMNS) + HBT_RIGHT
     ends = {}
@@ -395,13 +410,13 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
     # input_half, top plate strapped on TopMetal1 to the output track of the
     # other half.  x is the plate's left edge.
     def capacitor(x, input_half, output_half, tag):
-        plate_bottom = -(CAP_SIZE + CAP_MARGIN - (in_low + 0.1))
-        local = CAP_MARGIN + CAP_SIZE + plate_bottom
         # place so that the plate's far edge overlaps the input track by 0.1 um
-        y_low, y_high = input_half.span(in_low + 0.1 - (CAP_SIZE + 2 * CAP_MARGIN), in_low + 0.1)
-        kit.place(cell, cap, x + CAP_MARGIN, y_low + CAP_MARGIN)
-        top_low, top_high = y_low + CAP_MARGIN + 0.03, y_high - CAP_MARGIN - 0.03
-        strip_left = x + CAP_MARGIN + 0.03 if tag.endswith("left") else x + CAP_MARGIN + CAP_SIZE - 0.03 - STRIP
+        y_low, y_high = input_half.span(in_low + 0.1 - (CAP_Y + 2 * CAP_MARGIN), in_low + 0.1)
+        origin_y = y_low + CAP_MARGIN
+        kit.place(cell, cap, x + CAP_MARGIN, origin_y)
+        top_low, top_high = origin_y + top_plate.bottom, origin_y + top_plate.top
+        left, right = x + CAP_MARGIN + top_plate.left, x + CAP_MARGIN + top_plate.right
+        strip_left = left if tag.endswith("left") else right - STRIP
         out_bottom, out_top = output_half.span(out_low, out_high)
         kit.box(cell, "TopMetal1", strip_left, min(top_low, out_bottom), strip_left + STRIP, max(top_high, out_top))
         return strip_left
@@ -435,7 +450,7 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
     right_caps = [(first_cap, upper, lower, "n"), (first_cap + CAP_PITCH, lower, upper, "p")]
     for x, input_half, output_half, input_side in right_caps:
         capacitor(x, input_half, output_half, "left" if input_side == "n" else "right")
-        reach = x + CAP_MARGIN + CAP_SIZE
+        reach = x + CAP_MARGIN + CAP_X
         input_half.rect(in_metal, column_x(origin, COLUMNS - 1), in_low, reach, in_high)
         track = track_node(name, "in", input_side, input_half, COLUMNS - 1)
         end = f"{name}.in{input_side}.{input_half.tag}.right"
