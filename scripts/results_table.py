@@ -14,8 +14,10 @@ def source_text(config):
     cells = tomllib.loads(config.read_text()).get("cell", [])
     macro = [cell for cell in cells if cell.get("name") == "fixgain"]
     if macro and macro[0].get("layout"):
-        return ("Every transistor figure is from the extracted layout of the drawn macro "
-                "(capacitance only, as the sign-off extracts it). The model rows are from the "
+        wiring = ("with its wire resistance, which the extraction gives every wire except those into "
+                  "an npn13G2 terminal" if macro[0].get("parasitics") == "rc" else "capacitance only")
+        return (f"Every transistor figure is from the extracted layout of the drawn macro ({wiring}). "
+                "The model rows are from the "
                 "Verilog-A model, fitted at each corner from the gain stage's schematic devices "
                 "and the extracted wiring, and compared with the extracted macro.")
     return "Every figure is from the schematic with estimated wire loads, since the macro is not drawn yet."
