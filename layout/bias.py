@@ -1,4 +1,4 @@
-"""fixgain bias block: mirror reference, power-down switch and enable inverter."""
+"""fixgain bias block: power-down switch and enable inverter; the reference sits in the tail rows."""
 
 import os
 import sys
@@ -12,7 +12,6 @@ import pya
 
 import kit
 
-REFERENCE = {"w": "50u", "l": "0.5u", "ng": "4"}
 SWITCH = {"w": "40u", "l": "0.45u", "ng": "4"}
 INVERTER_P = {"w": "4u", "l": "0.45u", "ng": "1"}
 INVERTER_N = {"w": "2u", "l": "0.45u", "ng": "1"}
@@ -59,11 +58,10 @@ def gate_contact(cell, x, y):
 def draw(layout):
     cell = layout.create_cell("bias_block")
 
-    # reference and switch, tops level so one IREF bar takes both drains
+    # switch, its gate bar and the inverter's NMOS below it
     base = RAIL + 0.7
-    reference = Device(cell, "nmosHV", REFERENCE, 0.5, base)
-    top = reference.top
-    switch = Device(cell, "nmosHV", SWITCH, reference.right + 0.5, top - 10.0)
+    switch = Device(cell, "nmosHV", SWITCH, 0.5, base + 2.5)
+    top = switch.top
 
     # inverter column, NMOS below its PMOS; NWell 0.62 um clear of the switch's N+ (NW.d1)
     column = switch.right + 1.26
@@ -81,7 +79,7 @@ def draw(layout):
 
     # one thick-oxide region over every MOS, so no TGO.e gap between devices
     cell.shapes(layout.layer(*THICK_OXIDE)).insert(
-        pya.DBox(reference.left - 0.27, reference.bottom - 0.52, tie_left + 1.62, top + 0.52))
+        pya.DBox(switch.left - 0.27, base - 0.52, tie_left + 1.62, top + 0.52))
 
     # substrate tie row under the VSS rail
     tap = kit.pcell(layout, "ptap1", w=f"{width - 0.6:.3f}u", l=f"{TAP}u")
@@ -94,20 +92,12 @@ def draw(layout):
     # drain line stays clear of the EN pad
     drain_n, source_n = inverter_n.strips
     drain_p, source_p = inverter_p.strips
-    for strip in reference.sources() + switch.sources() + [source_n]:
+    for strip in switch.sources() + [source_n]:
         kit.box(cell, "Metal1", strip.left, 0.6, strip.right, strip.bottom)
 
-    # reference gate bar, contacted under the IREF bar (diode connection)
-    for gate in reference.gates:
-        kit.box(cell, "GatPoly", gate.left, top, gate.right, iref_bottom + 0.4)
-        kit.box(cell, "Cont", gate.center().x - 0.08, iref_bottom + 0.12,
-                gate.center().x + 0.08, iref_bottom + 0.28)
-    kit.box(cell, "GatPoly", reference.gates[0].left, iref_bottom, reference.gates[-1].right, iref_bottom + 0.4)
-
-    # IREF bar over both drains, Metal1 and Metal2
-    for device in (reference, switch):
-        for strip in device.drains():
-            kit.box(cell, "Metal1", strip.left, strip.top, strip.right, iref_bottom)
+    # IREF bar over the switch drains, Metal1 and Metal2
+    for strip in switch.drains():
+        kit.box(cell, "Metal1", strip.left, strip.top, strip.right, iref_bottom)
     kit.box(cell, "Metal1", 0.15, iref_bottom, switch.right, iref_top)
     kit.via(cell, 0.2, iref_bottom + 0.15, switch.right - 0.2, iref_top - 0.15, "Metal1", "Metal2")
     iref = kit.box(cell, "Metal2", 0, iref_bottom, switch.right, iref_top)
@@ -159,22 +149,3 @@ def draw(layout):
     }
     return kit.Block(cell, width, height, pins)
 
-
-def wrapper(layout):
-    """The block in a top cell named after its schematic, with a label on each pin."""
-    block = draw(layout)
-    top = layout.create_cell("bias")
-    kit.place(top, block.cell, 0, 0)
-    for net, shapes in block.pins.items():
-        metal, shape = shapes[0]
-        kit.pin(top, metal, shape.left, shape.bottom, shape.right, shape.top, net)
-    return top, block
-
-
-if __name__ == "__main__":
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    top, block = wrapper(layout)
-    path = globals().get("gds", "bias.gds")
-    layout.write(path)
-    print(f"{path}: {top.name}, {block.width:.2f} x {block.height:.2f} um")

@@ -14,12 +14,21 @@ import bias
 import gain_stage
 import kit
 import straps
+import tail
 
 STAGES = ("s1", "s2", "s3")
 STAGE_GAP = 4.0
 BIAS_GAP = 4.0
 IREF_WIDTH = 1.0
 PORT_LENGTH = 3.0
+RISER_WIDTH = 2.0
+
+# supply pins at the middle stage, so the outer stages see equal drops
+SUPPLY_STAGE = "s2"
+
+# DC currents at 120% of nominal
+TAIL_CURRENT = tail.FINGER_CURRENT * tail.FINGERS
+REFERENCE_CURRENT = tail.REFERENCE_CURRENT * tail.REFERENCE_FINGERS
 
 
 def moved(shapes, transform):
@@ -44,15 +53,17 @@ def bridge(cell, metal, left_shape, right_shape):
 
 def draw(layout, network):
     top = layout.create_cell("fixgain")
+    if sum(tail.REFERENCE[name] for name in STAGES) != tail.REFERENCE_FINGERS:
+        raise ValueError(f"the tail rows must hold the reference's {tail.REFERENCE_FINGERS} fingers")
 
-    # bias block at the left, flipped so that its reference faces the first tail
+    # bias block at the left, flipped so that its IREF bar faces the first stage
     block = bias.draw(layout)
     flip = pya.DCplxTrans(1.0, 180, True, pya.DVector(block.width, 0))
     kit.place(top, block.cell, block.width, 0, 180, True)
     block_pins = {net: moved(shapes, flip) for net, shapes in block.pins.items()}
 
     # stages in a row
-    stages, stage_pins = [], []
+    stages, stage_pins, lefts = [], [], []
     x = block.width + BIAS_GAP
     for name in STAGES:
         stage = gain_stage.draw(layout, network, name)
@@ -60,45 +71,79 @@ def draw(layout, network):
         shift = pya.DCplxTrans(pya.DVector(x, 0))
         stages.append(stage)
         stage_pins.append({net: moved(shapes, shift) for net, shapes in stage.pins.items()})
+        lefts.append(x)
         x += stage.width + STAGE_GAP
     right = x - STAGE_GAP
+    pins = dict(zip(STAGES, stage_pins))
 
-    # stage to stage: outputs onto the next inputs, rails across the gaps
+    # outputs onto the next inputs, VSS bus across the gaps
     for before, after in zip(stage_pins, stage_pins[1:]):
         for output, following in (("OUTP", "INP"), ("OUTN", "INN")):
             metal, shape = before[output][0]
             bridge(top, metal, shape, first(after, following, metal))
-        for net in ("VCC", "VSS", "BIAS"):
-            for metal, shape in before[net]:
-                bridge(top, metal, shape, first_facing(after, net, metal, shape))
+        bridge(top, "TopMetal2", first(before, "VSS", "TopMetal2"), first(after, "VSS", "TopMetal2"))
+    for name, following in zip(STAGES, STAGES[1:]):
+        network.wire(f"{name}.vss.bus.right", f"{following}.vss.bus.left", "TopMetal2", STAGE_GAP,
+                     tail.BUS[1] - tail.BUS[0])
 
-    # bias block to the first stage
-    head = stage_pins[0]
-    stage_left = head["BIAS"][0][1].left
-    bias_line = first(head, "BIAS", "Metal2")
+    # VSS pin at the middle tail
+    pin = first(pins[SUPPLY_STAGE], "VSS middle", "TopMetal2")
+    network.inject(tail.middle_node(SUPPLY_STAGE), -(len(STAGES) * TAIL_CURRENT + REFERENCE_CURRENT))
+
+    # bias block VSS onto the first substrate tie
+    vss_block = first(block_pins, "VSS", "Metal2")
+    tie = first(pins[STAGES[0]], "VSS", "Metal2")
+    kit.box(top, "Metal2", vss_block.right - 1.0, tie.bottom, tie.left + 1.0, tie.top)
+    network.wire("vss.bias", f"{STAGES[0]}.vss.tie.left", "Metal2", tie.left - vss_block.right + 1.0, tie.height())
+    network.wire("vss.bias", "vss.bias.rail", "Metal2", vss_block.width(), vss_block.height())
+
+    # VCC bus and a riser to each stage's lower rail
+    # The risers end on the stages' left supply verticals, so each stage's
+    # supply wiring meets the bus at one node and no stage feeds another.
+    bus = kit.box(top, "TopMetal1", 0, tail.SUPPLY_BUS[0], right, tail.SUPPLY_BUS[1])
+    taps = [(0, "vcc.bus.left"), (right, "vcc.bus.right")]
+    for name, left in zip(STAGES, lefts):
+        rail = min((shape for metal, shape in pins[name]["VCC"] if metal == "TopMetal1"), key=lambda shape: shape.bottom)
+        kit.box(top, "TopMetal1", left, bus.bottom, left + RISER_WIDTH, rail.top)
+        taps.append((left + RISER_WIDTH / 2, f"vcc.bus.{name}"))
+        network.wire(f"vcc.bus.{name}", f"{name}.vcc", "TopMetal1", rail.center().y - bus.center().y, RISER_WIDTH)
+    vcc_left = lefts[STAGES.index(SUPPLY_STAGE)]
+    taps.append((vcc_left + PORT_LENGTH / 2, "vcc.pin"))
+    network.inject("vcc.pin", len(STAGES) * TAIL_CURRENT)
+
+    # bias block VCC down to the bus
+    vcc_block = first(block_pins, "VCC", "Metal2")
+    drop = pya.DBox(vcc_block.left + 1.5, vcc_block.bottom + 0.1, vcc_block.left + 3.5, vcc_block.top - 0.1)
+    counts = kit.via(top, drop.left, drop.bottom, drop.right, drop.top, "Metal2", "TopMetal1")
+    kit.box(top, "TopMetal1", drop.left - 0.42, bus.bottom, drop.right + 0.42, drop.top + 0.42)
+    taps.append((drop.center().x, "vcc.bias"))
+    network.wire("vcc.bias", "vcc.bias.top", "TopMetal1", drop.center().y - bus.center().y, drop.width() + 0.84)
+    kit.stack_counts(network, "vcc.bias.rail", "vcc.bias.top", counts, "vcc.bias.rail")
+    network.wire("vcc.bias.rail", "vcc.bias.end", "Metal2", vcc_block.width(), vcc_block.height())
+    tail.chain(network, taps, "TopMetal1", bus.height())
+
+    # IREF riser and feed to the reference fingers
     iref = first(block_pins, "IREF", "Metal3")
-    riser = pya.DBox(iref.right - IREF_WIDTH, bias_line.bottom, iref.right + 0.5, iref.top)
+    riser = pya.DBox(iref.right - IREF_WIDTH, tail.FEED[0], iref.right + 0.5, iref.top)
     kit.box(top, "Metal3", riser.left, riser.bottom, riser.right, riser.top)
     kit.box(top, "Metal3", iref.left, iref.bottom, riser.right, iref.top)
-    kit.box(top, "Metal2", riser.left, bias_line.bottom, stage_left, bias_line.top)
-    kit.via(top, riser.left + 0.05, bias_line.bottom + 0.05, riser.right - 0.05, bias_line.top - 0.05, "Metal2", "Metal3")
+    counts = kit.via(top, riser.left + 0.05, tail.FEED[0] + 0.05, riser.right - 0.05, tail.FEED[1] - 0.05,
+                     "Metal3", "Metal4")
+    feeds = [(name, first(pins[name], "IREF feed", "Metal4")) for name in STAGES]
+    kit.box(top, "Metal4", riser.left, tail.FEED[0], max(shape.right for _, shape in feeds), tail.FEED[1])
+    network.inject("iref.pin", REFERENCE_CURRENT)
+    network.wire("iref.pin", "iref.riser", "Metal3", riser.top - 1.0 - (tail.FEED[0] + tail.FEED[1]) / 2, riser.width())
+    network.cuts("iref.riser", "iref.feed", "Via3", counts["Via3"])
+    taps = [(riser.center().x, "iref.feed")] + [(shape.center().x, f"iref.{name}.feed") for name, shape in feeds]
+    tail.chain(network, taps, "Metal4", tail.FEED[1] - tail.FEED[0])
 
-    vss_stage = first(head, "VSS", "Metal3")
-    vss_block = first(block_pins, "VSS", "Metal2")
-    kit.box(top, "Metal2", vss_block.right, vss_block.bottom, stage_left, vss_block.top)
-    kit.box(top, "Metal3", vss_block.right - 1.0, vss_stage.bottom, stage_left, vss_stage.top)
-    kit.via(top, vss_block.right - 0.9, vss_stage.bottom + 0.05, vss_block.right - 0.1, vss_stage.top - 0.05,
-            "Metal2", "Metal3")
-
-    # supply: the lower stage rail carried over the bias block and dropped onto its VCC rail
-    vcc_stage = min((shape for metal, shape in head["VCC"] if metal == "TopMetal1"), key=lambda shape: shape.bottom)
-    vcc_block = first(block_pins, "VCC", "Metal2")
-    kit.box(top, "TopMetal1", 0, vcc_stage.bottom, stage_left, vcc_stage.top)
-    drop = pya.DBox(vcc_block.left + 1.0, vcc_block.bottom, vcc_block.left + 3.0, vcc_block.top)
-    kit.box(top, "TopMetal1", drop.left - 0.5, drop.bottom - 0.5, drop.right + 0.5, vcc_stage.top)
-    kit.via(top, drop.left + 0.1, drop.bottom + 0.1, drop.right - 0.1, drop.top - 0.1, "Metal2", "TopMetal1")
+    # switch bar, which takes IREF in power-down
+    bar = first(block_pins, "IREF", "Metal2")
+    network.wire("iref.pin", "iref.bar", "Metal3", iref.width(), iref.height())
+    network.wire("iref.bar", "iref.switch", "Metal2", bar.width() / 2, bar.height())
 
     # ports, each labelled on its own metal in this cell
+    head = stage_pins[0]
     for net in ("INP", "INN"):
         metal, shape = head[net][0]
         kit.box(top, metal, 0, shape.bottom, shape.right, shape.top)
@@ -110,20 +155,13 @@ def draw(layout, network):
     kit.box(top, "Metal3", 0, en.bottom, en.right, en.top)
     kit.pin(top, "Metal3", 0, en.bottom, min(en.right, PORT_LENGTH), en.top, "EN")
     kit.pin(top, "Metal3", riser.left, riser.top - 2.0, riser.right, riser.top, "IREF")
-    kit.pin(top, "Metal3", vss_stage.left, vss_stage.bottom, vss_stage.left + PORT_LENGTH, vss_stage.top, "VSS")
-    kit.pin(top, "TopMetal1", 0, vcc_stage.bottom, PORT_LENGTH, vcc_stage.top, "VCC")
+    kit.box(top, "TopMetal2", pin.left, pin.bottom, pin.right, pin.top)
+    kit.pin(top, "TopMetal2", pin.left, pin.bottom, pin.right, pin.top, "VSS")
+    kit.pin(top, "TopMetal1", vcc_left, bus.bottom, vcc_left + PORT_LENGTH, bus.top, "VCC")
 
     height = max(stage.height for stage in stages)
     kit.box(top, "prBoundary", 0, 0, right, height)
     return top, right, height
-
-
-def first_facing(pins, net, metal, shape):
-    """The access shape of net on metal that faces a shape at the same height."""
-    for layer, candidate in pins[net]:
-        if layer == metal and candidate.bottom < shape.top and candidate.top > shape.bottom:
-            return candidate
-    raise KeyError(f"no {metal} access to {net} facing {shape}")
 
 
 if __name__ == "__main__":
