@@ -84,8 +84,10 @@ TOP_RAIL = RAIL_FIELD + 0.42
 # Each half's rail carries the two sides' differential current from one block
 # to the other, so TopMetal1 over the Metal2 rail and TopMetal2 over both,
 # joined at every column: (inner edge, outer edge) from the rail's centre line
-RAILS = {"Metal2": (PAD_BOTTOM, PAD_BOTTOM + RAIL_HEIGHT), "TopMetal1": (-TOP_RAIL, PAD_BOTTOM + RAIL_HEIGHT),
-         "TopMetal2": (-TOP_RAIL, -TOP_RAIL + 4.0)}
+# TopMetal2 lies on the inner side, 5 um clear of the VSS bus under the lower
+# half (TM2.bR), over the top diodes' supply hops.
+RAILS = {"Metal2": (PAD_BOTTOM, PAD_BOTTOM + RAIL_HEIGHT), "TopMetal1": (-4.3, PAD_BOTTOM + RAIL_HEIGHT),
+         "TopMetal2": (-5.0, -1.0)}
 RAIL_EDGE = RAIL_Y + max(outer for _, outer in RAILS.values())
 RAIL_SPAN = 3.0
 # the tail straps cross the lower rail between columns on Metal4
@@ -282,11 +284,12 @@ def draw_half(half, hbt, origin, network, name, indices, taps):
         rail = f"{name}.vcc.{half.tag}.{column}"
         left_span = RAIL_SPAN_BY_STRAP if column in TAIL_GAPS else RAIL_SPAN
         right_span = RAIL_SPAN_BY_STRAP if column + 1 in TAIL_GAPS else RAIL_SPAN
-        counts = half.via(x - left_span, RAIL_Y + top_inner + 0.42, x + right_span, RAIL_Y + top_outer - 0.42,
-                          "Metal2", "TopMetal1")
+        counts = half.via(x - left_span, RAIL_Y + max(inner + 0.05, top_inner + 0.42), x + right_span,
+                          RAIL_Y + min(outer - 0.05, top_outer - 0.42), "Metal2", "TopMetal1")
         kit.stack_counts(network, rail, rail + ".top", counts, rail)
-        counts = half.via(x - left_span, RAIL_Y + top_inner + 0.5, x + right_span, RAIL_Y + top_outer - 0.5,
-                          "TopMetal1", "TopMetal2")
+        top2_inner, top2_outer = RAILS["TopMetal2"]
+        counts = half.via(x - left_span, RAIL_Y + max(top_inner, top2_inner) + 0.5, x + right_span,
+                          RAIL_Y + min(top_outer, top2_outer) - 0.5, "TopMetal1", "TopMetal2")
         kit.stack_counts(network, rail + ".top", rail + ".top2", counts, rail + ".top")
         if column < COLUMNS:
             step = column_x(origin, column + 1) - x
