@@ -96,11 +96,11 @@ RAIL_SPAN_BY_STRAP = 2.4
 # dummy collector riser, beside the emitter pad
 DUMMY_RISER = (1.2, 1.6)
 
-# neutralisation: each 101 fF capacitor is two halves of 51 fF, one at each end
+# neutralisation: each 105 fF capacitor is two halves of 53 fF, one at each end
 # of the array where both its nets end, each plate abutting its input track.
 # Both tracks of an input pass between the plates, and each plate keeps 1.2 um
 # from the other input's track, which sets CAP_Y.
-CAP_X, CAP_Y = 7.3, 4.6
+CAP_X, CAP_Y = 7.6, 4.6
 CAP_MARGIN = 0.6
 CAP_PITCH = CAP_X + 2 * CAP_MARGIN + 1.5
 CAP_LEFT = TOP_WIDTH + 1.64 + CAP_MARGIN
