@@ -5,3 +5,5 @@
 .nodeset v(xdut.m2p)={vdd-1.6} v(xdut.m2n)={vdd-1.6}
 .nodeset v(outp)={vdd-1.6} v(outn)={vdd-1.6}
 .nodeset v(xdut.xs1.tail)={vdd-2.6} v(xdut.xs2.tail)={vdd-2.4} v(xdut.xs3.tail)={vdd-2.4}
+.nodeset v(xdut.xs1.midp)={vdd-0.85} v(xdut.xs1.midn)={vdd-0.85} v(xdut.xs2.midp)={vdd-0.85}
+.nodeset v(xdut.xs2.midn)={vdd-0.85} v(xdut.xs3.midp)={vdd-0.85} v(xdut.xs3.midn)={vdd-0.85}

@@ -52,13 +52,10 @@ xdumn6 VCC MIDN MIDN VSS npn13G2 Nx=1
 * Vdsat 0.18 V, so saturated at the 0.2 V of 3.0 V and 0 C
 xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=84
 
-* cross-coupled neutralisation, 105 fF a side
+* cross-coupled neutralisation, 105 fF
 * against 30 fF of pair Cbc and the drawn wiring
-* two halves, one at each end of the array
-xcnp1 OUTP INP cap_cmim w=7.6u l=4.6u
-xcnp2 OUTP INP cap_cmim w=7.6u l=4.6u
-xcnn1 OUTN INN cap_cmim w=7.6u l=4.6u
-xcnn2 OUTN INN cap_cmim w=7.6u l=4.6u
+xcnp OUTP INP cap_cmim w=15.2u l=4.6u
+xcnn OUTN INN cap_cmim w=15.2u l=4.6u
 
 * power-down bleed, 1 to 4 uA at 3.6 V and 85 C
 * keeps pair VCE under 1.5 V with EN low

@@ -96,17 +96,20 @@ RAIL_SPAN_BY_STRAP = 2.4
 # dummy collector riser, beside the emitter pad
 DUMMY_RISER = (1.2, 1.6)
 
-# neutralisation: each 105 fF capacitor is two halves of 53 fF, one at each end
-# of the array where both its nets end, each plate abutting its input track.
-# Both tracks of an input pass between the plates, and each plate keeps 1.2 um
-# from the other input's track, which sets CAP_Y.
-CAP_X, CAP_Y = 7.6, 4.6
+# Neutralisation, 105 fF a side, at the left end of the array where both its
+# nets end: each bottom plate abuts its input track, and its top plate is
+# strapped to the output track of the other half.  Both input tracks pass
+# between the plates, and each plate keeps 1.2 um from the other input's
+# track, which sets CAP_Y.  At this end each capacitor is within 10 ohm of the
+# node where the extraction joins its nets' transistors, the leftmost of each.
+CAP_X, CAP_Y = 15.2, 4.6
 CAP_MARGIN = 0.6
 CAP_PITCH = CAP_X + 2 * CAP_MARGIN + 1.5
 CAP_LEFT = TOP_WIDTH + 1.64 + CAP_MARGIN
 ARRAY_LEFT = CAP_LEFT + 2 * CAP_PITCH - CAP_MARGIN + 0.2
+FEED_WIDTH = 5.0
 STRIP = 1.64
-EDGE_AFTER_ARRAY = 0.6 + 2 * CAP_PITCH + 1.64 + STRIP + 1.64 + TOP_WIDTH
+EDGE_AFTER_ARRAY = 0.6 + STRIP + 1.64 + TOP_WIDTH
 
 # tail straps from the channel, at these gaps
 TAIL_GAPS = (4, 7, 9, 12)
@@ -385,8 +388,8 @@ METAL_ORDER = {metal: number for number, metal in enumerate(kit.METALS)}
 
 
 def draw_ends(cell, layout, halves, origin, width, network, name):
-    """Neutralisation halves at both ends of the array, the input tracks out to
-    the left edge and the output tracks round to the right edge.  Returns the
+    """Neutralisation at the left end of the array, the input tracks out to the
+    left edge and the output tracks round to the right edge.  Returns the
     stage's input and output access shapes and the far ends of every line."""
     upper, lower = halves
     centre = upper.centre
@@ -409,7 +412,7 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
                       max(x, column_x(origin, inner_column)) + 0.5, mid_high)
             ends[("mid", side, half.tag)] = track_node(name, "mid", side, half, inner_column)
 
-    # one capacitor half: bottom plate abutting its input track in half
+    # one capacitor: bottom plate abutting its input track in half
     # input_half, top plate strapped on TopMetal1 to the output track of the
     # other half.  x is the plate's left edge.
     def capacitor(x, input_half, output_half, tag):
@@ -424,12 +427,12 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
         kit.box(cell, "TopMetal1", strip_left, min(top_low, out_bottom), strip_left + STRIP, max(top_high, out_top))
         return strip_left
 
-    gaps = {}
-    # left end: INP's plate on the upper input track, its top strapped to OUTP
-    # (lower out, side n); INN's on the lower input track, top to OUTN (upper out, side p)
-    left_caps = [(CAP_LEFT - CAP_MARGIN, upper, lower, "p"), (CAP_LEFT - CAP_MARGIN + CAP_PITCH, lower, upper, "n")]
-    for x, input_half, output_half, input_side in left_caps:
-        strip = capacitor(x, input_half, output_half, "left" if input_side == "p" else "right")
+    # left end, outward from the array: INP's capacitor on the upper input
+    # track, its top strapped to OUTP (lower out, side n), then INN's on the lower
+    # input track, its top strapped to OUTN (upper out, side p)
+    left_caps = [(CAP_LEFT - CAP_MARGIN + CAP_PITCH, upper, lower), (CAP_LEFT - CAP_MARGIN, lower, upper)]
+    for x, input_half, output_half in left_caps:
+        strip = capacitor(x, input_half, output_half, "right")
         output_side = output_half.first
         track = track_node(name, "out", output_side, output_half, 0)
         end = f"{name}.out{output_side}.{output_half.tag}.left"
@@ -437,28 +440,27 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
         network.wire(track, end, out_metal, column_x(origin, 0) - strip - STRIP / 2, out_high - out_low)
         ends[("out", output_side, output_half.tag)] = end
 
-    # input tracks from the left edge to the first columns
+    # input tracks from the left edge to the first columns, wide where no tap hangs on them
     for half in halves:
         side = half.first
         feed = f"{name}.in{side}.feed"
         half.rect(in_metal, 0, in_low, column_x(origin, 0) + 0.5, in_high)
-        network.wire(feed, track_node(name, "in", side, half, 0), in_metal, column_x(origin, 0), in_high - in_low)
+        half.rect(in_metal, 0, in_low, array_left - 0.3, in_low + FEED_WIDTH)
+        network.wire(feed, f"{name}.in{side}.{half.tag}.array", in_metal, array_left, FEED_WIDTH)
+        network.wire(f"{name}.in{side}.{half.tag}.array", track_node(name, "in", side, half, 0), in_metal,
+                     column_x(origin, 0) - array_left, in_high - in_low)
         ends[("in", side, half.tag)] = feed
         low, high = half.span(in_low, in_high)
         pins["INP" if side == "p" else "INN"] = [(in_metal, pya.DBox(0, low, PORT_WIDTH, high))]
 
-    # right end: INN's plate on the upper input track (side n), top to OUTN
-    # (lower out, side p); INP's on the lower input track, top to OUTP (upper out)
-    first_cap = array_right + 0.6
-    right_caps = [(first_cap, upper, lower, "n"), (first_cap + CAP_PITCH, lower, upper, "p")]
-    for x, input_half, output_half, input_side in right_caps:
-        capacitor(x, input_half, output_half, "left" if input_side == "n" else "right")
-        reach = x + CAP_MARGIN + CAP_X
-        input_half.rect(in_metal, column_x(origin, COLUMNS - 1), in_low, reach, in_high)
-        track = track_node(name, "in", input_side, input_half, COLUMNS - 1)
-        end = f"{name}.in{input_side}.{input_half.tag}.right"
-        network.wire(track, end, in_metal, reach - column_x(origin, COLUMNS - 1), in_high - in_low)
-        ends[("in", input_side, input_half.tag)] = end
+    # right end: input tracks reach the last columns' taps
+    for half in halves:
+        side = OTHER[half.first]
+        last = column_x(origin, COLUMNS - 1)
+        half.rect(in_metal, last, in_low, last + 3.1, in_high)
+        end = f"{name}.in{side}.{half.tag}.right"
+        network.wire(track_node(name, "in", side, half, COLUMNS - 1), end, in_metal, 3.1, in_high - in_low)
+        ends[("in", side, half.tag)] = end
 
     # outputs: right along the output track, down or up to the input track's
     # height near the edge, and out on the input track's metal
@@ -494,7 +496,7 @@ def draw(layout, network, name):
     height = kit.snap(centre + RAIL_EDGE)
     origin = ARRAY_LEFT - HBT_LEFT
     array_right = column_x(origin, COLUMNS) + HBT_RIGHT
-    width = kit.snap(array_right + EDGE_AFTER_ARRAY)
+    width = kit.snap(max(array_right + EDGE_AFTER_ARRAY, centre_x(origin) + tail.REACH))
 
     # the two halves, mirrored, the lower with its sides swapped
     indices = {"p": 0, "n": 0}

@@ -46,6 +46,12 @@ PIECE_LEFT = -4.0
 FET_Y = 3.5
 HEIGHT = FET_Y + FINGER_LENGTH + 1.5
 
+# bleed beside the fingers: the rhigh PCell's length across, and the reach of
+# the tail row right of its middle, side tie included
+BLEED_GAP = 2.5
+BLEED_LENGTH = 32.92
+REACH = (FINGERS * FINGER_PITCH + 0.3) / 2 + BLEED_GAP + BLEED_LENGTH + 1.0 + SIDE_TIE + 1.0
+
 
 def chain(network, taps, metal, width):
     """A straight strip tapped at (x, node) points, recorded between neighbours."""
@@ -202,7 +208,7 @@ def draw(cell, network, name, middle, straps, centre, width, height):
 
     # bleed beside the fingers, turned so that both ends face them
     bleed = kit.pcell(layout, "rhigh", w="0.5u", l="31u", b=9)
-    bleed_x = fet_right + 2.5
+    bleed_x = fet_right + BLEED_GAP
     bleed_y = fet_y + 10.0
     kit.place(cell, bleed, bleed_x, bleed_y, 270)
     for y, taps, end in ((bleed_y - 0.25, drain_taps, "tail"), (bleed_y - 6.37, source_taps, "vss")):
