@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all typical corners crossings layout model straps picture records test unit signoff pending readme datasheet clean
+.PHONY: all typical corners crossings layout model straps feeds picture records test unit signoff pending readme datasheet clean
 
 all: typical
 
@@ -67,10 +67,14 @@ build/model/fixgain.osdi: model/fixgain.va
 straps:
 	$(PYTHON) layout/straps.py build/gds/fixgain_straps.json
 
+# neutralisation capacitors against their nets, in the last sign-off's RC extraction
+feeds:
+	$(PYTHON) scripts/feed_resistance.py build/signoff/fixgain_layout/netlists/fixgain.spice
+
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/fixgain.gds doc/layout.png
 
-test: unit signoff pending
+test: unit signoff feeds pending
 
 unit: layout model
 	$(PYTHON) -m pytest -q tests

@@ -281,8 +281,9 @@ bandwidth within 0.2 GHz. doc/model.rst describes it.
 Layout
 ------
 
-The macro is 478.60 um by 76.41 um (36570 um2). Inputs are on the left edge,
-outputs on the right edge, and the supply, ground, IREF and EN pins at the
-lower left. doc/layout.rst describes the drawing and lists every pin.
+The macro is 549.94 um by 76.41 um (42021 um2). Inputs are on the left edge
+and outputs on the right edge. VCC sits on a bus along the bottom edge and
+VSS on a bus under the tails, both at the middle stage, and IREF and EN at
+the lower left. doc/layout.rst describes the drawing and lists every pin.
 
 .. image:: layout.png

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed (rows 1 to 8), and the first
-transistor cut was reviewed again before the layout (rows 9 to 16). Each
-finding has its failing case, its severity, the fix or the reason for none,
-and the run or test that covers it. Two faults met on the first transistor
-runs themselves are listed after the table with the same treatment.
+The plan was reviewed before any circuit existed (rows 1 to 8), the first
+transistor cut again before the layout (rows 9 to 16), and the drawn macro
+with its wire resistance extracted (rows 17 to 21). Each finding has its
+failing case, its severity, the fix or the reason for none, and the run or
+test that covers it. Two faults met on the first transistor runs themselves,
+and the review of the regrouped arrays that fixed row 21, follow the table
+with the same treatment.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +141,48 @@ runs themselves are listed after the table with the same treatment.
        that the settling measurement holds at the end, so any settling up to
        the limit is still measured
      - row enable_settle
+   * - 17
+     - The drawn macro extracted with wire resistance: worst bandwidth
+       4.99 GHz at ss, 3.0 V and 85 C against 6.50 GHz with capacitance only,
+       4 of 9 corner and temperature points under 6 GHz
+     - serious
+     - ``parasitics = "rc"`` on the macro in both configurations; the 'tool:'
+       pending row says what the extraction leaves out, the wires into an
+       npn13G2, and names the strap solve that stands in
+     - row bandwidth of both configurations, on the RC extraction
+   * - 18
+     - Tail sources up to 35 mV above the reference's on a 0.8 um Metal3 VSS
+       rail, over the kit's density in the bridges: supply current 10.06 mA
+       against 12.87 mA at tt
+     - serious
+     - VSS on a TopMetal2 bus under the tails; the reference's four fingers
+       in the tail rows, each on its own stage's source strip; every supply,
+       tail and strap conductor in the strap record with its DC current
+     - RC-extracted supply current within 0.50% of the schematic's at tt
+       (layout document); the density test in ``tests/test_layout.py``
+   * - 19
+     - Neutralisation capacitors 76 to 108 ohm of extracted wiring from their
+       nets, which cost 0.4 to 1.5 GHz
+     - serious
+     - Each capacitor at the left end of its array, its bottom plate abutting
+       its input track and its top plate strapped to the output track
+     - ``make feeds`` on the sign-off's RC extraction, every terminal within
+       7.4 ohm of its net
+   * - 20
+     - Base, middle and output lines about 28 ohm end to end, which no
+       extraction sees since every npn13G2 terminal joins its net's node
+     - serious
+     - The strap solve reports each line's end-to-end and effective
+       resistance; tracks of 3 um Metal5 and TopMetal1 over eight columns
+     - the line bound of 3 ohm in ``tests/test_layout.py``, 2.68 ohm at worst
+   * - 21
+     - 8% bandwidth margin with capacitance only, a third of the
+       bandwidth lost to wiring; fewer instances fail the mismatch rows
+     - serious
+     - Sixteen instances kept; each half regrouped as a cross-coupled quad so
+       every line spans eight columns; neutralisation raised to 105 fF; a
+       project goal of 7.2 GHz on the RC extraction
+     - goal bandwidth_margin of the layout configuration, 7.31 GHz at worst
 
 Found on the first transistor runs
 ----------------------------------
@@ -168,3 +212,52 @@ Found on the first transistor runs
      - minor
      - Operating-point hints in the bench fixture
      - the ac mismatch run at ff_hot
+
+Review of the regrouped arrays
+------------------------------
+
+Before the arrays were redrawn, the proposed regrouping of each half as a
+cross-coupled quad was reviewed by a reader who had only the specification,
+the plan and the proposal, and who worked each case by hand with the kit's
+extraction values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - c
+     - Each half's supply rail carries the differential current from one
+       side's block to the other's, 54 um apart: each side's load gains
+       0.10 ohm against the 0.05 ohm bound, 0.37% of gain over three stages
+       and moving with tail current
+     - serious
+     - Supply rail of Metal2, TopMetal1 and TopMetal2 with a via field under
+       every column (design failures, supply rail of the regrouped arrays)
+     - strap test, +0.037 ohm on every side
+   * - d
+     - A net's two segments join in series, so at 0.4 um the effective line
+       resistance is 8 to 9 ohm against a 3 ohm bound
+     - serious
+     - Input tracks of 3 um Metal5, output tracks of TopMetal1, taps straight
+       up from their pads, via fields of the joins reaching back along the
+       segments
+     - line bound in ``tests/test_layout.py``, 2.68 ohm at worst
+   * - e
+     - At the centre the two nets of a kind must cross, which shorts them if
+       both are drawn straight on one metal
+     - minor
+     - Side n joins on one straight vertical on the track's metal, side p
+       crosses it on a Z of another metal
+     - LVS in the layout configuration
+   * - f
+     - Two capacitor halves in the layout against one capacitor in the
+       schematic fail LVS on area and perimeter
+     - minor
+     - The schematic holds what is drawn; the capacitors are now whole, one
+       a side at the left end of each array
+     - LVS in the layout configuration

@@ -181,3 +181,90 @@ PCell nmosHV. The kit's PCell library writes each preprocessed PCell module to
 a file of fixed name in TMPDIR and deletes it after loading, so one build
 removed the other's file. ``make layout`` now gives KLayout a scratch TMPDIR
 of its own.
+
+Bandwidth with wire resistance
+------------------------------
+
+With ``parasitics = "rc"`` on the drawn macro the sign-off gives every wire
+its resistance except those into an npn13G2 terminal. The first drawn macro
+then read 4.99 GHz at the ss process, 3.0 V and 85 C (``signoff sim
+signoff/fixgain_layout.toml ac --corner ss_cold --at temp=85``), against
+6.50 GHz with capacitance only. Most of the loss came from the tails: their
+sources sat up to 35 mV above the reference's on a 0.8 um Metal3 VSS rail, so
+they ran about 22% low, and the neutralisation capacitors hung 76 to 108 ohm
+from their nets. VSS now runs on a TopMetal2 bus under the tails with the
+reference's fingers in the tail rows, the capacitors sit at the ends of their
+arrays, and the arrays were regrouped. The RC-extracted supply current is
+within 0.5% of the schematic's at tt and the worst bandwidth is 7.31 GHz.
+
+Supply rail of the regrouped arrays
+-----------------------------------
+
+The first cut of the regrouped arrays read 0.161 ohm of load wiring over twice
+the emitter wiring on every side (``make layout``), against the 0.05 ohm that
+the strap test allows. In a quad each half's supply rail carries the
+differential current from one side's block to the other's, 54 um apart, and
+the 1.69 um TopMetal1 rail with one small via stack a column gave 0.25 ohm of
+supply leg. A TopMetal2 rail over it alone took that to 0.24 ohm, since the
+column stacks of six to nine cuts kept the current in the Metal2 rail. With a
+via field under each whole column and TopMetal1 widened, the supply leg is
+0.123 ohm and the imbalance +0.037 ohm.
+
+Wiring of the first regrouped cut
+---------------------------------
+
+The first regrouped stage raised each inner net's wiring from 93 to 111 fF and
+gained only 0.08 GHz at ss and 85 C (5.07 GHz, with the old supply wiring).
+Its input and output tracks of one block ran 1.6 um apart, which added 7 fF
+between each stage's input and its own output, a coupling that the Miller
+effect triples; its taps hung on Metal3 stubs 1.7 um wide; its base pads had
+grown to take more cuts; and its tracks, 3 um of Metal5 and TopMetal1, carried
+wide via landings. The output tracks moved over the bottom diodes' emitter
+pads, 7 um from the input tracks, and every tap now rises straight from its
+pad, which brought the inner nets to 91 fF and 5.56 GHz. A narrow output hop
+and the neutralisation raised to 101 fF then gave 5.79 GHz, and keeping each
+capacitor plate 1.2 um from the other input's track took the complement
+coupling from 8.7 to 4.7 fF and the bandwidth to 5.89 GHz, all with the old
+supply wiring and ``signoff sim signoff/fixgain_layout.toml ac --corner
+ss_cold --at temp=85``.
+
+Short between base taps and tail straps
+---------------------------------------
+
+Widening the base taps' via fields to 1.2 um shorted INP and INN together
+through the tail (``signoff run signoff/fixgain_layout.toml --only drc,lvs``):
+the tail straps now run on Metal4 between columns, under the Metal5 input
+tracks, and the wider fields' Metal4 landings reached them at the four gaps
+that hold straps. The taps beside a strap keep the narrower field.
+
+Neutralisation far from its nets' node
+--------------------------------------
+
+With each capacitor split into halves of 53 fF at the two ends of its array,
+``make feeds`` read the far halves 10.3 to 12.1 ohm from their nets, over the
+10 ohm bound. The extraction joins every HBT terminal of a net at one node,
+which Magic places at the leftmost bottom-diode emitter of the driving stage,
+so a half at the right end of the next stage sees the whole net between them,
+4.5 ohm of it along the next stage's input line and 4.9 ohm in the tap's via
+stack and the track to the left end. Each capacitor is now whole at the left
+end of its array, within 7.4 ohm of its nets. The left end grew by the second
+capacitor's length, but the right end lost two, and the bandwidth rose from
+7.28 to 7.31 GHz at ss and 85 C.
+
+Bleed beyond the narrowed stage
+-------------------------------
+
+With the capacitors gone from the right end, the stage's right edge moved in
+and the bleed resistor beside the tail, 33 um long, ran past it into the side
+substrate tie (DRC rules Sal.e and Rhi.d, and LVS read a 1.4 um rhigh). The
+stage is now at least as wide as the tail row needs.
+
+Operating point at tt and 85 C
+------------------------------
+
+On the final layout the ac bench at tt and 85 C found no operating point:
+gmin stepping, source stepping and the transient operating point all failed
+at the internal nodes of the second stage's pair, and the transient ran on for
+over 16 minutes. The same deck solved in seconds once the benches' hints named
+the six middle nodes at one VBE below VCC as well, and the hints for enabled
+benches now do.

@@ -3,15 +3,15 @@ Layout
 
 The whole macro is one KLayout Python script, ``layout/fixgain.py``, which
 places the kit's PCells and draws the wiring as straight shapes. It imports
-one module for each block (``layout/gain_stage.py`` and ``layout/bias.py``),
-the drawing helpers of ``layout/kit.py`` and the strap solve of
-``layout/straps.py``. ``make layout`` writes ``build/gds/fixgain.gds`` and the
-strap record ``build/gds/fixgain_straps.json``, and prints the strap report.
-Neither file is committed.
+one module for each block (``layout/gain_stage.py``, ``layout/tail.py`` and
+``layout/bias.py``), the drawing helpers of ``layout/kit.py`` and the strap
+solve of ``layout/straps.py``. ``make layout`` writes ``build/gds/fixgain.gds``
+and the strap record ``build/gds/fixgain_straps.json``, and prints the strap,
+density and line reports. Neither file is committed.
 
 .. image:: layout.png
 
-The macro is 474.28 um by 76.41 um (36240 um2, printed by ``make layout``).
+The macro is 549.94 um by 76.41 um (42021 um2, printed by ``make layout``).
 The three gain stages sit in a row from the inputs on the left to the outputs
 on the right, and the bias block, which holds the power-down switch and the
 enable inverter, sits at the bottom left. The mirror's reference lies in the
@@ -25,10 +25,10 @@ Every port is labelled on its metal in the top cell.
 ======  =========  ==============================================
 Port    Metal      Where
 ======  =========  ==============================================
-INP     TopMetal2  left edge, upper input line
-INN     TopMetal2  left edge, lower input line
-OUTP    TopMetal2  right edge, upper output line
-OUTN    TopMetal2  right edge, lower output line
+INP     Metal5     left edge, upper input track
+INN     Metal5     left edge, lower input track
+OUTP    Metal5     right edge, upper side
+OUTN    Metal5     right edge, lower side
 VCC     TopMetal1  bottom bus, at the middle stage's left edge
 VSS     TopMetal2  bus under the tails, at the middle stage's tail
 IREF    Metal3     riser between the bias block and the first stage
@@ -41,53 +41,123 @@ Gain stage
 Each stage is two mirrored halves of 16 columns with a dummy column at each
 end. A column holds one pair instance next to the middle channel, its bottom
 diode beyond it and its top diode at the outer supply rail, so the current of
-one pair instance runs straight up its own column. The upper half follows the
-pattern p n n p repeated four times, and the lower half is its mirror image
-with the sides swapped, so each pair and each of the four diode devices is a
-common-centroid array of sixteen Nx=1 instances. The bases face each other
-across the middle channel, where a Metal1 bus joins every emitter into the
-tail.
+one pair instance runs straight up its own column. Each half is grouped by
+side as a cross-coupled quad: the upper half holds side p in its left eight
+columns and side n in its right eight, the lower half the reverse. Each pair
+and each of the four diode devices is then two blocks of eight Nx=1 instances
+on a diagonal, with their common centroid at the array's centre, and each
+line along the array spans eight columns, about 54 um, where the first drawn
+macro's lines ran the full 107 um. The bases face each other across the middle
+channel, where a Metal1 bus joins every emitter into the tail.
+
+Each half has one input, one output and one middle track, split at the centre
+between its two blocks. The input tracks are Metal5, 3 um wide, over the
+pairs' base contacts; the output tracks are TopMetal1 straight over the bottom
+diodes' emitter pads; the middle tracks are Metal3 over the top diodes. Each
+tap rises straight from its device's pad to the track through as many cuts as
+the pad holds, so no stub hangs on a line. The input and output tracks of a
+block belong to one side, so they are kept 7 um apart, since their coupling
+adds to the pair's own base-collector charge.
+
+A net's two blocks meet at the array's centre, where a gap of 3.5 um holds the
+joins. Side n's upper and lower segments run on to one straight vertical on
+the track's own metal, and side p's cross it on a Z of a metal of its own
+(TopMetal2 for the outputs, Metal4 for the inputs and Metal2 for the middle
+nodes), with a via field at each end that reaches back along the segment.
+
+Each neutralisation capacitor, 105 fF, sits at the left end of its array,
+where both its nets end: its bottom plate abuts its input track and its top
+plate is strapped on TopMetal1 to the output track of the other half. The
+output leaves at the right end, where the output track turns onto the input
+track's height and metal, so the next stage's input track continues it
+straight across the gap.
 
 The dummies are held off at one VBE. Their collectors go to the supply rail
-and their bases and emitters to the middle node of the half's first side. An
+and their bases and emitters to the middle track of their block's side. An
 HBT with all three terminals on one net stalled the model's operating point
 (see the design failures). The tail is 84 fingers of 12.5 um by 0.5 um under
-the lower half, the bleed resistor sits beside it, and the two 7.2 um MIM
-neutralisation capacitors sit at the right end between the output lines.
+the lower half, and the bleed resistor sits beside it. Four Metal4 straps,
+1 um wide, carry the tail current from the channel bus down between columns to
+the tail's drain strip.
 
 Straps
 ------
 
-Only the devices' own resistances cancel, so every hop that carries stage
-current is drawn as the same shape: a Metal1 lift off a collector strip, a
-field of eight Via1 cuts and a Metal2 strap to the next device's emitter pad.
-The load of one side has two such hops in series (top diode to the supply
-rail, bottom diode to the top diode), and the emitter path has one (pair
-emitter to the tail bus). The output is taken straight off each bottom diode's
-emitter pad, so the collector hop of the pair is in series with a current
-source and the output leg carries no stage current.
+Only the devices' own resistances cancel, so every hop in series with a pair
+emitter or a diode stack is drawn as the same shape: a Metal1 lift off a
+collector strip, a field of eight Via1 cuts and a Metal2 strap to the next
+device's emitter pad. The load of one side has two such hops in series (top
+diode to the supply rail, bottom diode to the top diode), and the emitter path
+has one (pair emitter to the tail bus). The output is taken straight off each
+bottom diode's emitter pad, so the hop from the pair's collector is in series
+with a current source and no part of the gain, and it is drawn 0.7 um wide,
+since every square of it loads an output.
+
+In the quads each half's supply rail carries the two sides' differential
+current from one block to the other, 54 um apart, and on the first drawn
+quads that alone put 0.15 ohm into each side's load. The rail is therefore
+Metal2, TopMetal1 and TopMetal2 joined by a via field under every column.
 
 Each drawing step records its wire and its cuts in a resistor network, at the
 kit's typical extraction values (Metal1 0.110 ohm a square, Metal2 to Metal5
-0.088, Via1 to Via4 9 ohm a cut). ``layout/straps.py`` solves that network
-with the sixteen instances of each device as equal current sinks. The load
-wiring runs from the point where the stage meets the supply through both
-diodes to the output tap, the emitter wiring from each emitter to where the
-two sides' currents merge. ``make straps`` prints the figures, and
-``tests/test_layout.py`` holds each side's load wiring less twice its emitter
-wiring, and the two sides of each stage, within 0.05 ohm.
+0.088, TopMetal1 0.018, TopMetal2 0.011, Via1 to Via4 9 ohm a cut, TopVia1
+2.2 and TopVia2 1.1). ``layout/straps.py`` solves that network with the
+sixteen instances of each device as equal current sinks. The load wiring runs
+from the point where the stage meets the supply through both diodes to the
+output tap, the emitter wiring from each emitter to where the two sides'
+currents merge. ``make straps`` prints the figures, and ``tests/test_layout.py``
+holds each side's load wiring less twice its emitter wiring, and the two sides
+of each stage, within 0.05 ohm.
 
 =====  ====  ==========  ===========  ==========  ===========  ================
 Stage  Side  Supply leg  Middle leg   Output leg  Emitter      Load - 2 emitter
 =====  ====  ==========  ===========  ==========  ===========  ================
-s1-s3  p     0.0923      0.0863       0.0000      0.0860       +0.0066
-s1-s3  n     0.0923      0.0863       0.0000      0.0860       +0.0066
+s1-s3  p     0.1228      0.0863       0.0000      0.0860       +0.0371
+s1-s3  n     0.1228      0.0863       0.0000      0.0860       +0.0371
 =====  ====  ==========  ===========  ==========  ===========  ================
 
 All figures are in ohm, from ``make layout`` on the drawn macro. The three
 stages read the same. The sign-off extracts wire resistance but gives none to
 the wires into an npn13G2 terminal, so these resistances are not in the
 simulated netlist. That gap is listed as a 'tool:' row of the pending list.
+
+Lines
+-----
+
+The same solve gives each line along the arrays its end-to-end resistance and
+its effective resistance in series with its sixteen devices: the mean drop
+from the line's feed to the device terminals for a current shared equally
+between them. The feed of an input line is the stage's left edge, that of an
+output line the tap at the right edge, and that of a middle line the middle of
+its join. The extraction joins the devices' terminals into one node and so
+cannot see these resistances. The effective part adds to the 28 ohm of diodes
+that drives each stage node, and ``tests/test_layout.py`` holds it under
+3 ohm, a quarter of the 12 ohm of VT/I of a device at 2.1 mA.
+
+=====  ============  ===========
+Line   End to end    Effective
+=====  ============  ===========
+INP    5.27          2.68
+INN    4.86          2.57
+OUTN   3.66          1.81
+OUTP   2.55          1.59
+MIDP   10.44         1.73
+MIDN   9.34          1.45
+=====  ============  ===========
+
+All figures are in ohm, from ``make layout``, the same in every stage. The
+side-p lines cross the centre on their Z, which is why they read higher than
+side n's straight joins.
+
+The solve also takes the DC current of every supply, tail and strap conductor
+and via field, with every HBT instance, tail finger and reference finger and
+the three supply pins injecting their currents at 120% of nominal, the
+largest tail current the specification names. ``make straps`` lists the
+worst, and ``tests/test_layout.py`` holds each against the kit's DC density
+from its tech LEF (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1
+15 mA/um, TopMetal2 16 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1 1.4 mA,
+TopVia2 10 mA). The worst are the tail PCell's own 0.16 um Metal1 stripes at
+0.75 of their rating.
 
 Supply and mirror
 -----------------
@@ -125,8 +195,8 @@ VSS stack, eight a tail    Via2-Via4   20 cuts a level   8.0 mA
                            TopVia2     3 cuts            30 mA
 Source and drain strips    Metal2      2.0 um            4.0 mA
 Stripe vias, each stripe   Via1        4 cuts            1.6 mA
-Tail strap, four a tail    Metal5      1.5 um            3.0 mA
-Tail strap stack           Via2-Via4   20 cuts a level   8.0 mA
+Tail strap, four a tail    Metal4      1.0 um            2.0 mA
+Tail strap stack           Via2-Via3   20 cuts a level   8.0 mA
 IREF feed                  Metal4      2.8 um            5.6 mA
 =========================  ==========  ================  ==========
 
@@ -137,9 +207,7 @@ wide, which carry at most 0.12 mA for two fingers against 0.16 mA. Every
 supply, tail and strap conductor is in the strap record with its layer and
 width, under the nodes ``STAGE.tail.*``, ``STAGE.vss.*``, ``vss.*``,
 ``vcc.*`` and ``iref.*``, and each finger, the reference and the three pins
-inject their DC currents at 120% of nominal. The record joins each VCC riser
-to its stage at ``STAGE.vcc``, where the stage's supply wiring parts, though
-the riser lands on the lower end of the stage's left supply vertical.
+inject their DC currents at 120% of nominal.
 
 The power bench gives the supply current as its power over 3.3 V, with the
 bench's 200 uA reference included. Each row below is one run at tt.
@@ -149,64 +217,79 @@ Netlist                       Power      Supply current  Against schematic
 ============================  =========  ==============  =================
 Schematic                     42.478 mW  12.872 mA
 RC-extracted, earlier wiring  33.205 mW  10.062 mA       -21.8%
-RC-extracted, this wiring     42.228 mW  12.796 mA       -0.59%
+RC-extracted, this wiring     42.265 mW  12.808 mA       -0.50%
 ============================  =========  ==============  =================
 
 The schematic row is ``signoff sim signoff/fixgain.toml power --corner tt
 --schematic --out build/supply/sch`` and the last row ``signoff sim
 signoff/fixgain.toml power --corner tt --out build/supply/rc``. The earlier
 wiring, with VSS on a 0.8 um Metal3 rail and the reference in the bias block,
-ran the same command into ``build/supply/base_rc``.
+ran the same command into ``build/supply/base_rc``, on the one-row arrays.
 
-=====  ==============  =================  =======================
-Stage  Schematic tail  RC-extracted tail  Reference fingers, each
-=====  ==============  =================  =======================
-s1     4.107 mA        4.099 mA           50.22 uA
-s2     4.285 mA        4.266 mA           50.03 uA
-s3     4.283 mA        4.234 mA           49.71 uA
-=====  ==============  =================  =======================
-
-The stage figures come from a hand run of the deck that each power run
-wrote, with every finger's drain current averaged from 5 to 6 ns. The first
-tail runs lower in both netlists since its drain sits at 0.70 V against
-0.91 V. Against 84 times its own row's finger current, each extracted tail
-runs 0.5 to 0.6% below the schematic's ratio. The extracted wiring from the
-pair emitters down to the second tail's drains drops 22 mV, and since the
-schematic's first and second tails differ by 4.3% for 0.20 V of drain
-voltage, those 22 mV account for the 0.5%. The rows' fingers differ by 1% from
-the first to the third, through the IREF feed's drop along the macro and the
-bus drop of the outer stages. Since the second row holds two of the four
-fingers, the three tails carry 84 times the sum of one finger from each row,
-149.97 uA against 150 uA for equal rows.
+A hand run of the power deck, on this supply wiring but before the arrays
+were regrouped, put the remaining difference in the extracted wiring between
+the pair emitters and the tails' drains, 22 mV, which lowers the tails' drain
+voltage. That hand run was not repeated on the regrouped arrays.
 
 Wiring capacitance
 ------------------
 
-One stage was drawn and extracted on its own first, in a wrapper cell through
-``signoff extract``, and its nets were measured against the wiring budget
-before the rest was drawn. The figures below are the totals of every
-capacitor on each net, couplings counted in full, from the netlist that
-``signoff extract signoff/fixgain_layout.toml fixgain`` writes for the whole
-macro (``build/extracted/fixgain.spice``).
+The figures below are the totals of every capacitor on each net, couplings
+counted in full, from the RC-extracted netlist that ``signoff sim
+signoff/fixgain_layout.toml ac --corner tt,ss_cold,ff_hot --out
+build/scratch/rc12`` wrote (``build/scratch/rc12/netlists/fixgain.spice``),
+beside those of the first drawn macro with its one-row arrays. The
+neutralisation capacitors' own 105 fF are not wiring and are not counted.
 
-================  ==========  ===================  ===========  ======
-Net               Extracted   Schematic estimate   Difference   Budget
-================  ==========  ===================  ===========  ======
-INP, INN          40 fF       10 fF                +30 fF
-M1P, M1N          93-94 fF    45 fF                +48-49 fF    +50 fF
-M2P, M2N          93-94 fF    45 fF                +48-49 fF    +50 fF
-OUTP, OUTN        54-55 fF    20 fF                +34-35 fF    +40 fF
-MIDP, MIDN        76 fF       10 fF                +66 fF
-TAIL              177-178 fF  20 fF                +157-158 fF
-IREF              469 fF      210 fF               +259 fF
-================  ==========  ===================  ===========  ======
+================  ==============  ==============
+Net               Regrouped       One-row arrays
+================  ==============  ==============
+INP, INN          40-41 fF        40 fF
+M1P, M1N          95 fF           93-94 fF
+M2P, M2N          95 fF           93-94 fF
+OUTP, OUTN        55-56 fF        54-55 fF
+MIDP, MIDN        63-66 fF        75-76 fF
+TAIL              175 fF          172 fF
+================  ==============  ==============
 
-The two sides of each inner net couple by 11 fF, the outputs by 7 fF and the
-inputs by 4 fF. The tail node is a virtual ground for the differential signal
-and carries the tail's drain stripes, and IREF carries the gate lines of 252
-tail fingers and the feed under the stages, so neither moves the bandwidth.
-The middle nodes sit behind a diode of about 12 ohm, a pole far above the
-band.
+The totals hardly moved, but what they couple to did. Each inner net now
+couples 4.9 fF to its complement, against 11 fF on the one-row arrays, which
+a differential signal counts twice, and 3.7 fF to the opposite input of its
+own stage. The rest goes to VSS (about 45 fF an inner net, the substrate under
+the tracks and taps), the next stage's tail (11 fF, the input track over the
+pairs' emitter pads) and the middle node of its own side (15 fF, which moves
+in phase with half the swing). The neutralisation was raised from 78 to
+105 fF a side at the same time, which the regrouped wiring allows without
+peaking: the ac bench read no gain above its 1 GHz value up to 30 GHz at tt,
+ss at 0 C and ff at 0 and 85 C (hand runs of the decks of that run).
+
+Neutralisation feed
+-------------------
+
+The extraction joins every npn13G2 terminal of a net at one node, the
+leftmost bottom-diode emitter of the stage that drives it, so a capacitor
+sees its nets from there. ``scripts/feed_resistance.py`` (``make feeds``)
+reads each capacitor terminal's resistance to its net's node from an
+RC-extracted netlist and fails above 10 ohm. With both capacitors at the left
+end of each array, every terminal is within 7.3 ohm of its net, against 76 to
+108 ohm on the first drawn macro, whose capacitors sat at the right end on
+long feeds. The figures below are the worst terminal on each net, from the
+netlist of the wiring capacitance table.
+
+==========  ==========  ======================================
+Net         Feed        Capacitors
+==========  ==========  ======================================
+INP         0.75 ohm    first stage's, bottom plate
+INN         0.43 ohm    first stage's, bottom plate
+M1P         5.93 ohm    first stage's top, second stage's bottom
+M1N         7.34 ohm    first stage's top, second stage's bottom
+M2P         5.93 ohm    second stage's top, third stage's bottom
+M2N         6.17 ohm    second stage's top, third stage's bottom
+OUTP        2.50 ohm    third stage's, top plate
+OUTN        3.59 ohm    third stage's, top plate
+==========  ==========  ====================================== Halves of 53 fF at both ends
+of the arrays, an earlier step of this drawing, left the far halves 10.3 to
+12.1 ohm from their nets' node.
 
 Checks
 ------

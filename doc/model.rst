@@ -25,7 +25,7 @@ current, so their currents split as I/2 (1 +- tanh(dV / 2nVT)) behind the
 emitter-path resistance r_p. Each pair collector feeds two diodes in series
 from VCC, a logarithmic load with resistance r_d in each diode. Beta sets the
 base current that each stage draws from the one before. The fixed node
-capacitances are the pair's Cbc to the opposite output, the 78 fF
+capacitances are the pair's Cbc to the opposite output, the 105 fF
 neutralisation to the same-side output, the collector-substrate capacitance at
 each output, the mid-node capacitance (the bottom diode's collector and the
 dummies' base-collector junctions) and the drawn wiring of every net.

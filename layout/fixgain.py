@@ -106,7 +106,7 @@ def draw(layout, network):
         rail = min((shape for metal, shape in pins[name]["VCC"] if metal == "TopMetal1"), key=lambda shape: shape.bottom)
         kit.box(top, "TopMetal1", left, bus.bottom, left + RISER_WIDTH, rail.top)
         taps.append((left + RISER_WIDTH / 2, f"vcc.bus.{name}"))
-        network.wire(f"vcc.bus.{name}", f"{name}.vcc", "TopMetal1", rail.center().y - bus.center().y, RISER_WIDTH)
+        network.wire(f"vcc.bus.{name}", f"{name}.vcc.l.left.top", "TopMetal1", rail.center().y - bus.center().y, RISER_WIDTH)
     vcc_left = lefts[STAGES.index(SUPPLY_STAGE)]
     taps.append((vcc_left + PORT_LENGTH / 2, "vcc.pin"))
     network.inject("vcc.pin", len(STAGES) * TAIL_CURRENT)

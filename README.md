@@ -23,14 +23,17 @@ switch and an enable inverter.
                 +-----+-----+      +-----+-----+      +-----+-----+
                       | tail             | tail             | tail
  IREF ------+---------+------------------+------------------+   BIAS
- EN   --> bias: reference, power-down switch, EN inverter
+ EN   --> bias: power-down switch, EN inverter (reference fingers in the tail rows)
 ```
 
 The macro is drawn in KLayout Python from the kit's PCells and takes
-478.60 um by 76.41 um (36570 um2, from `make layout`). Each pair and its
-diode stacks form a common-centroid array of Nx=1 instances, and every strap
-in series with a pair emitter or a diode stack is drawn to the same shape, so
-that the wiring cancels in the gain as the devices do. doc/layout.rst
+549.94 um by 76.41 um (42021 um2, from `make layout`). Each half of a stage's
+array is a cross-coupled quad of Nx=1 instances, so every pair device and diode
+stack is two diagonal blocks of eight with a common centroid and every line
+along the array spans eight columns, and every strap in series with a pair
+emitter or a diode stack is drawn to the same shape, so that the wiring
+cancels in the gain as the devices do. VSS runs on a TopMetal2 bus under the
+tails, and the mirror's reference fingers sit in the tail rows. doc/layout.rst
 describes the drawing and its checks.
 
 ![layout](doc/layout.png)
