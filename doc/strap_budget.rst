@@ -29,5 +29,7 @@ stage had that strap at 1.1 ohm).
 
 One ohm of imbalance on one side of one stage moves the macro's gain by 1.7%.
 The layout test holds each side's imbalance within 0.05 ohm, which is 0.08%
-a stage by the same slope. The drawn macro reads +0.0066 ohm on every side of
-every stage (``make layout``).
+a stage by the same slope. The drawn macro reads +0.0371 ohm on every side of
+every stage (``make layout``), 0.06% a stage. Most of it is the supply rail,
+which in the regrouped arrays carries each half's differential current from
+one side's block to the other's.
