@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac ac_tail noise power powerdown enable tran model model_hd3
+BENCHES := ac ac_tail noise power powerdown powerdown_en enable tran model model_hd3
 JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -27,7 +27,7 @@ crossings: layout
 	set -e; corners=$$($(PYTHON) scripts/crossings_config.py); \
 	signoff validate build/crossings/fixgain_crossings.toml; \
 	status=0; \
-	signoff sim build/crossings/fixgain_crossings.toml ac powerdown enable --corner $$corners -j $(JOBS) --out build/crossings/run || status=$$?; \
+	signoff sim build/crossings/fixgain_crossings.toml ac powerdown powerdown_en enable --corner $$corners -j $(JOBS) --out build/crossings/run || status=$$?; \
 	cat build/crossings/run/spec/table.md; \
 	$(PYTHON) scripts/crossings_table.py build/crossings/fixgain_crossings.toml build/crossings/run/spec/values.csv > build/crossings/table.rst; \
 	exit $$status

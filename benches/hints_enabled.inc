@@ -8,4 +8,4 @@
 .nodeset v(xdut.xs1.tail)={vdd-2.6} v(xdut.xs2.tail)={vdd-2.4} v(xdut.xs3.tail)={vdd-2.4}
 .nodeset v(xdut.xs1.midp)={vdd-0.85} v(xdut.xs1.midn)={vdd-0.85} v(xdut.xs2.midp)={vdd-0.85}
 .nodeset v(xdut.xs2.midn)={vdd-0.85} v(xdut.xs3.midp)={vdd-0.85} v(xdut.xs3.midn)={vdd-0.85}
-.nodeset v(xdut.xbias.enb)=0
+.nodeset v(xdut.xbias.enb)=0 v(xdut.xbias.enx)=0 v(xdut.enr)={vdd}

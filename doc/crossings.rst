@@ -7,7 +7,8 @@ and 0 C, ff_hot at 3.6 V and 85 C). Before those corners count as closed, the
 shortest bench of each block was run once, outside CI, at the crossings that
 the specification's ranges of 3.0 to 3.6 V and 0 to 85 C allow. The ac bench
 stands for the gain stages, and the powerdown and enable benches stand for the
-bias block. The table on this page is from the extracted layout of the drawn
+bias block, with the powerdown_en bench for the EN input. The table on this
+page is from the extracted layout of the drawn
 macro. The same target ran once on the schematic before the layout existed,
 and that run is summarised at the end.
 
@@ -21,26 +22,25 @@ The run is one make target::
 It writes ``build/crossings/fixgain_crossings.toml`` with
 ``scripts/crossings_config.py`` and then runs::
 
-    signoff sim build/crossings/fixgain_crossings.toml ac powerdown enable \
-        --corner ff_low_cold,ff_low_hot,ss_high_cold,ss_high_hot,ss_bcs_low_cold,ss_bcs_low_hot,ss_bcs_high_cold,ss_bcs_high_hot,ff_wcs_low_cold,ff_wcs_low_hot,ff_wcs_high_cold,ff_wcs_high_hot \
+    signoff sim build/crossings/fixgain_crossings.toml ac powerdown powerdown_en enable \
+        --corner ff_low_cold,ff_low_hot,ss_high_cold,ss_high_hot,ss_bcs_low_cold,ss_bcs_low_hot,ss_bcs_high_cold,ss_bcs_high_hot,ff_wcs_low_cold,ff_wcs_low_hot,ff_wcs_high_cold,ff_wcs_high_hot,ss_mixed_high_hot \
         -j 8 --out build/crossings/run
 
 The table of ``build/crossings/run/spec/table.md`` is printed at the end, and
 ``scripts/crossings_table.py`` writes the reStructuredText table below into
 ``build/crossings/table.rst``, one line for each figure, with the locked rows
 on the same figure joined into one limit. The target draws the layout first
-and took 15 minutes on eight cores.
+and took 19 minutes on eight cores.
 
 The written configuration copies the macro's cell, the ``[spice]`` options
-and the three benches from the main sign-off configuration, so it simulates
+and the four benches from the main sign-off configuration, so it simulates
 whatever that configuration simulates, which is now the macro extracted with
 its wire resistance. The model's cells stay out, since no deck of the three
-uses them. It carries the
-locked rows of the three benches with
-their limits, without mismatch samples and without a corner, supply or
-temperature of their own. The two rows that the lock binds to one corner, the
-typical gain of at least 6.5 V/V at tt and the power-down current at ff_hot,
-are printed at every crossing as information and gate nothing.
+uses them. It carries the rows of the four benches, locked and the
+project's, with their limits, without mismatch samples and without a corner,
+supply or temperature of their own. The rows bound to one corner, the typical
+gain of at least 6.5 V/V at tt and the power-down currents at ff_hot, are
+printed at every crossing as information and gate nothing.
 
 Crossing corners
 ----------------
@@ -60,9 +60,12 @@ ff_wcs_low_cold    ff   wcs               3.0         0
 ff_wcs_low_hot     ff   wcs               3.0         85
 ff_wcs_high_cold   ff   wcs               3.6         0
 ff_wcs_high_hot    ff   wcs               3.6         85
+ss_mixed_high_hot  ss   wcs, HBT bcs      3.6         85
 =================  ===  ================  ==========  ===============
 
-The resistor, capacitor and HBT corners move together. Each MOS corner set
+The resistor, capacitor and HBT corners move together, except at
+ss_mixed_high_hot. There fast HBTs leak most while slow resistors give the
+least bleed, which is the hardest case for the power-down VCE. Each MOS corner set
 against the other passives and HBT runs at both supply ends and both
 temperature ends, because the three benches are not hardest at the same end
 (tail headroom and bandwidth suffer at 3.0 V, while power-down leakage and VCE
@@ -71,91 +74,144 @@ grow at 3.6 V and 85 C).
 Results
 -------
 
-Every figure below meets its locked limit at every crossing. The table was
-written by ``scripts/crossings_table.py`` from ``make crossings`` on the
-macro extracted with its wire resistance, with 105 fF of neutralisation a
-side.
+Every figure below meets its limit at every crossing. The table was written
+by ``scripts/crossings_table.py`` from ``make crossings`` on the macro
+extracted with its wire resistance, with 105 fF of neutralisation a side, the
+EN pull-down and the stage-1 power-down clamp.
 
 The gain at 1 GHz stays between 7.733 and 7.935 V/V. Against the typical
 7.879 V/V of ``signoff run signoff/fixgain.toml`` on the same macro, that is
 -1.9% to +0.7%, inside the specification's 4% window. The lowest bandwidth,
-7.46 GHz, is at ff MOS with wcs passives and HBT, 3.0 V and 85 C, above the
-7.32 GHz that the locked ss_cold corner reaches at 85 C. The power-down current
+7.44 GHz, is at ff MOS with wcs passives and HBT, 3.0 V and 85 C, above the
+7.30 GHz that the locked ss_cold corner reaches at 85 C. The power-down current
 follows the resistor corner rather than the MOS corner, since the three tail
 bleeds carry most of it, and it peaks at 8.26 uA with bcs resistors at 3.6 V
 and 85 C. The highest power-down VCE is 1.333 V, at ss MOS with bcs passives
-and HBT at 3.0 V and 85 C, and the slowest enable settling 19.6 ns, at the
-same corner at 0 C.
+and HBT at 3.0 V and 85 C, with no input difference. With 200 mV of either
+sign at the source the clamp holds it at 1.256 V at most, and at 1.253 V at
+ss_mixed_high_hot. An open EN sits at 166 mV at most, and EN at 1.0 V draws
+8.46 uA at most. The slowest enable settling is 22.7 ns, at ss MOS with bcs
+passives and HBT at 3.0 V and 85 C.
+
+The enable deck at ss_bcs_high_cold found no operating point by gmin stepping
+and went on from ngspice's transient operating point. It starts in power-down
+and EN stays low for its first 20 ns, and its settling of 20.98 ns lies among
+the others, but that one figure comes from a less certain start.
 
 The first run of this target on the RC-extracted macro found no operating
 point for the powerdown bench at ss MOS with bcs passives and HBT, 3.0 V and
 85 C. The powerdown deck now starts from hints for the power-down point, and
 the design failures give the runs.
 
-================  ==========  ===============  =====================  =====  ========================  ======  =========
-Corner            Supply (V)  Temperature (C)  Figure                 Value  Limit                     Status  Netlist
-================  ==========  ===============  =====================  =====  ========================  ======  =========
-ff_low_cold       3           0                ac.bw_ghz (GHz)        10.91  at least 6                met     extracted
-ff_low_cold       3           0                ac.gain_1g (V/V)       7.935  6.24 to 8.32              met     extracted
-ff_low_cold       3           0                enable.settle_ns (ns)  18.12  at most 100               met     extracted
-ff_low_cold       3           0                powerdown.idd_ua (uA)  3.538  at most 20 (information)  met     extracted
-ff_low_cold       3           0                powerdown.vce_max (V)  1.193  at most 1.5               met     extracted
-ff_low_hot        3           85               ac.bw_ghz (GHz)        8.792  at least 6                met     extracted
-ff_low_hot        3           85               ac.gain_1g (V/V)       7.891  6.24 to 8.32              met     extracted
-ff_low_hot        3           85               enable.settle_ns (ns)  17.61  at most 100               met     extracted
-ff_low_hot        3           85               powerdown.idd_ua (uA)  5.73   at most 20 (information)  met     extracted
-ff_low_hot        3           85               powerdown.vce_max (V)  1.333  at most 1.5               met     extracted
-ss_high_cold      3.6         0                ac.bw_ghz (GHz)        9.991  at least 6                met     extracted
-ss_high_cold      3.6         0                ac.gain_1g (V/V)       7.842  6.24 to 8.32              met     extracted
-ss_high_cold      3.6         0                enable.settle_ns (ns)  18.55  at most 100               met     extracted
-ss_high_cold      3.6         0                powerdown.idd_ua (uA)  3.378  at most 20 (information)  met     extracted
-ss_high_cold      3.6         0                powerdown.vce_max (V)  1.176  at most 1.5               met     extracted
-ss_high_hot       3.6         85               ac.bw_ghz (GHz)        8.023  at least 6                met     extracted
-ss_high_hot       3.6         85               ac.gain_1g (V/V)       7.734  6.24 to 8.32              met     extracted
-ss_high_hot       3.6         85               enable.settle_ns (ns)  18.11  at most 100               met     extracted
-ss_high_hot       3.6         85               powerdown.idd_ua (uA)  4.951  at most 20 (information)  met     extracted
-ss_high_hot       3.6         85               powerdown.vce_max (V)  1.314  at most 1.5               met     extracted
-ss_bcs_low_cold   3           0                ac.bw_ghz (GHz)        10.69  at least 6                met     extracted
-ss_bcs_low_cold   3           0                ac.gain_1g (V/V)       7.934  6.24 to 8.32              met     extracted
-ss_bcs_low_cold   3           0                enable.settle_ns (ns)  19.6   at most 100               met     extracted
-ss_bcs_low_cold   3           0                powerdown.idd_ua (uA)  3.538  at most 20 (information)  met     extracted
-ss_bcs_low_cold   3           0                powerdown.vce_max (V)  1.193  at most 1.5               met     extracted
-ss_bcs_low_hot    3           85               ac.bw_ghz (GHz)        8.614  at least 6                met     extracted
-ss_bcs_low_hot    3           85               ac.gain_1g (V/V)       7.89   6.24 to 8.32              met     extracted
-ss_bcs_low_hot    3           85               enable.settle_ns (ns)  19.22  at most 100               met     extracted
-ss_bcs_low_hot    3           85               powerdown.idd_ua (uA)  5.719  at most 20 (information)  met     extracted
-ss_bcs_low_hot    3           85               powerdown.vce_max (V)  1.333  at most 1.5               met     extracted
-ss_bcs_high_cold  3.6         0                ac.bw_ghz (GHz)        11.89  at least 6                met     extracted
-ss_bcs_high_cold  3.6         0                ac.gain_1g (V/V)       7.935  6.24 to 8.32              met     extracted
-ss_bcs_high_cold  3.6         0                enable.settle_ns (ns)  18.72  at most 100               met     extracted
-ss_bcs_high_cold  3.6         0                powerdown.idd_ua (uA)  5.634  at most 20 (information)  met     extracted
-ss_bcs_high_cold  3.6         0                powerdown.vce_max (V)  1.177  at most 1.5               met     extracted
-ss_bcs_high_hot   3.6         85               ac.bw_ghz (GHz)        9.464  at least 6                met     extracted
-ss_bcs_high_hot   3.6         85               ac.gain_1g (V/V)       7.892  6.24 to 8.32              met     extracted
-ss_bcs_high_hot   3.6         85               enable.settle_ns (ns)  18.32  at most 100               met     extracted
-ss_bcs_high_hot   3.6         85               powerdown.idd_ua (uA)  8.26   at most 20 (information)  met     extracted
-ss_bcs_high_hot   3.6         85               powerdown.vce_max (V)  1.314  at most 1.5               met     extracted
-ff_wcs_low_cold   3           0                ac.bw_ghz (GHz)        9.182  at least 6                met     extracted
-ff_wcs_low_cold   3           0                ac.gain_1g (V/V)       7.845  6.24 to 8.32              met     extracted
-ff_wcs_low_cold   3           0                enable.settle_ns (ns)  18.06  at most 100               met     extracted
-ff_wcs_low_cold   3           0                powerdown.idd_ua (uA)  2.12   at most 20 (information)  met     extracted
-ff_wcs_low_cold   3           0                powerdown.vce_max (V)  1.193  at most 1.5               met     extracted
-ff_wcs_low_hot    3           85               ac.bw_ghz (GHz)        7.461  at least 6                met     extracted
-ff_wcs_low_hot    3           85               ac.gain_1g (V/V)       7.736  6.24 to 8.32              met     extracted
-ff_wcs_low_hot    3           85               enable.settle_ns (ns)  17.46  at most 100               met     extracted
-ff_wcs_low_hot    3           85               powerdown.idd_ua (uA)  3.438  at most 20 (information)  met     extracted
-ff_wcs_low_hot    3           85               powerdown.vce_max (V)  1.332  at most 1.5               met     extracted
-ff_wcs_high_cold  3.6         0                ac.bw_ghz (GHz)        10.19  at least 6                met     extracted
-ff_wcs_high_cold  3.6         0                ac.gain_1g (V/V)       7.842  6.24 to 8.32              met     extracted
-ff_wcs_high_cold  3.6         0                enable.settle_ns (ns)  17.02  at most 100               met     extracted
-ff_wcs_high_cold  3.6         0                powerdown.idd_ua (uA)  3.378  at most 20 (information)  met     extracted
-ff_wcs_high_cold  3.6         0                powerdown.vce_max (V)  1.176  at most 1.5               met     extracted
-ff_wcs_high_hot   3.6         85               ac.bw_ghz (GHz)        8.189  at least 6                met     extracted
-ff_wcs_high_hot   3.6         85               ac.gain_1g (V/V)       7.733  6.24 to 8.32              met     extracted
-ff_wcs_high_hot   3.6         85               enable.settle_ns (ns)  16.43  at most 100               met     extracted
-ff_wcs_high_hot   3.6         85               powerdown.idd_ua (uA)  4.965  at most 20 (information)  met     extracted
-ff_wcs_high_hot   3.6         85               powerdown.vce_max (V)  1.314  at most 1.5               met     extracted
-================  ==========  ===============  =====================  =====  ========================  ======  =========
+=================  ==========  ===============  =============================  =====  ========================  ======  =========
+Corner             Supply (V)  Temperature (C)  Figure                         Value  Limit                     Status  Netlist
+=================  ==========  ===============  =============================  =====  ========================  ======  =========
+ff_low_cold        3           0                ac.bw_ghz (GHz)                10.88  at least 6                met     extracted
+ff_low_cold        3           0                ac.gain_1g (V/V)               7.934  6.24 to 8.32              met     extracted
+ff_low_cold        3           0                enable.settle_ns (ns)          20.31  at most 100               met     extracted
+ff_low_cold        3           0                powerdown.idd_ua (uA)          3.538  at most 20 (information)  met     extracted
+ff_low_cold        3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
+ff_low_cold        3           0                powerdown_en.en_open_mv (mV)   95.73  at most 1000              met     extracted
+ff_low_cold        3           0                powerdown_en.idd_open_ua (uA)  3.538  at most 20                met     extracted
+ff_low_cold        3           0                powerdown_en.idd_vil_ua (uA)   3.804  at most 20 (information)  met     extracted
+ff_low_hot         3           85               ac.bw_ghz (GHz)                8.77   at least 6                met     extracted
+ff_low_hot         3           85               ac.gain_1g (V/V)               7.891  6.24 to 8.32              met     extracted
+ff_low_hot         3           85               enable.settle_ns (ns)          20.45  at most 100               met     extracted
+ff_low_hot         3           85               powerdown.idd_ua (uA)          5.73   at most 20 (information)  met     extracted
+ff_low_hot         3           85               powerdown.vce_max (V)          1.333  at most 1.5               met     extracted
+ff_low_hot         3           85               powerdown_en.en_open_mv (mV)   136.8  at most 1000              met     extracted
+ff_low_hot         3           85               powerdown_en.idd_open_ua (uA)  5.73   at most 20                met     extracted
+ff_low_hot         3           85               powerdown_en.idd_vil_ua (uA)   6.036  at most 20 (information)  met     extracted
+ss_high_cold       3.6         0                ac.bw_ghz (GHz)                9.967  at least 6                met     extracted
+ss_high_cold       3.6         0                ac.gain_1g (V/V)               7.842  6.24 to 8.32              met     extracted
+ss_high_cold       3.6         0                enable.settle_ns (ns)          20.84  at most 100               met     extracted
+ss_high_cold       3.6         0                powerdown.idd_ua (uA)          3.378  at most 20 (information)  met     extracted
+ss_high_cold       3.6         0                powerdown.vce_max (V)          1.176  at most 1.5               met     extracted
+ss_high_cold       3.6         0                powerdown_en.en_open_mv (mV)   123.5  at most 1000              met     extracted
+ss_high_cold       3.6         0                powerdown_en.idd_open_ua (uA)  3.378  at most 20                met     extracted
+ss_high_cold       3.6         0                powerdown_en.idd_vil_ua (uA)   3.53   at most 20 (information)  met     extracted
+ss_high_hot        3.6         85               ac.bw_ghz (GHz)                8.005  at least 6                met     extracted
+ss_high_hot        3.6         85               ac.gain_1g (V/V)               7.734  6.24 to 8.32              met     extracted
+ss_high_hot        3.6         85               enable.settle_ns (ns)          20.96  at most 100               met     extracted
+ss_high_hot        3.6         85               powerdown.idd_ua (uA)          4.951  at most 20 (information)  met     extracted
+ss_high_hot        3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
+ss_high_hot        3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
+ss_high_hot        3.6         85               powerdown_en.idd_open_ua (uA)  4.951  at most 20                met     extracted
+ss_high_hot        3.6         85               powerdown_en.idd_vil_ua (uA)   5.146  at most 20 (information)  met     extracted
+ss_bcs_low_cold    3           0                ac.bw_ghz (GHz)                10.66  at least 6                met     extracted
+ss_bcs_low_cold    3           0                ac.gain_1g (V/V)               7.934  6.24 to 8.32              met     extracted
+ss_bcs_low_cold    3           0                enable.settle_ns (ns)          22.36  at most 100               met     extracted
+ss_bcs_low_cold    3           0                powerdown.idd_ua (uA)          3.538  at most 20 (information)  met     extracted
+ss_bcs_low_cold    3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
+ss_bcs_low_cold    3           0                powerdown_en.en_open_mv (mV)   116.8  at most 1000              met     extracted
+ss_bcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)  3.538  at most 20                met     extracted
+ss_bcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)   3.688  at most 20 (information)  met     extracted
+ss_bcs_low_hot     3           85               ac.bw_ghz (GHz)                8.591  at least 6                met     extracted
+ss_bcs_low_hot     3           85               ac.gain_1g (V/V)               7.89   6.24 to 8.32              met     extracted
+ss_bcs_low_hot     3           85               enable.settle_ns (ns)          22.66  at most 100               met     extracted
+ss_bcs_low_hot     3           85               powerdown.idd_ua (uA)          5.719  at most 20 (information)  met     extracted
+ss_bcs_low_hot     3           85               powerdown.vce_max (V)          1.333  at most 1.5               met     extracted
+ss_bcs_low_hot     3           85               powerdown_en.en_open_mv (mV)   164.5  at most 1000              met     extracted
+ss_bcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)  5.719  at most 20                met     extracted
+ss_bcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)   5.911  at most 20 (information)  met     extracted
+ss_bcs_high_cold   3.6         0                ac.bw_ghz (GHz)                11.86  at least 6                met     extracted
+ss_bcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.935  6.24 to 8.32              met     extracted
+ss_bcs_high_cold   3.6         0                enable.settle_ns (ns)          20.98  at most 100               met     extracted
+ss_bcs_high_cold   3.6         0                powerdown.idd_ua (uA)          5.634  at most 20 (information)  met     extracted
+ss_bcs_high_cold   3.6         0                powerdown.vce_max (V)          1.177  at most 1.5               met     extracted
+ss_bcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)   123.5  at most 1000              met     extracted
+ss_bcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)  5.634  at most 20                met     extracted
+ss_bcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)   5.787  at most 20 (information)  met     extracted
+ss_bcs_high_hot    3.6         85               ac.bw_ghz (GHz)                9.438  at least 6                met     extracted
+ss_bcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.892  6.24 to 8.32              met     extracted
+ss_bcs_high_hot    3.6         85               enable.settle_ns (ns)          21.18  at most 100               met     extracted
+ss_bcs_high_hot    3.6         85               powerdown.idd_ua (uA)          8.26   at most 20 (information)  met     extracted
+ss_bcs_high_hot    3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
+ss_bcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
+ss_bcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)  8.26   at most 20                met     extracted
+ss_bcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)   8.455  at most 20 (information)  met     extracted
+ff_wcs_low_cold    3           0                ac.bw_ghz (GHz)                9.161  at least 6                met     extracted
+ff_wcs_low_cold    3           0                ac.gain_1g (V/V)               7.845  6.24 to 8.32              met     extracted
+ff_wcs_low_cold    3           0                enable.settle_ns (ns)          20.26  at most 100               met     extracted
+ff_wcs_low_cold    3           0                powerdown.idd_ua (uA)          2.12   at most 20 (information)  met     extracted
+ff_wcs_low_cold    3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
+ff_wcs_low_cold    3           0                powerdown_en.en_open_mv (mV)   95.73  at most 1000              met     extracted
+ff_wcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)  2.12   at most 20                met     extracted
+ff_wcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)   2.387  at most 20 (information)  met     extracted
+ff_wcs_low_hot     3           85               ac.bw_ghz (GHz)                7.444  at least 6                met     extracted
+ff_wcs_low_hot     3           85               ac.gain_1g (V/V)               7.736  6.24 to 8.32              met     extracted
+ff_wcs_low_hot     3           85               enable.settle_ns (ns)          20.34  at most 100               met     extracted
+ff_wcs_low_hot     3           85               powerdown.idd_ua (uA)          3.438  at most 20 (information)  met     extracted
+ff_wcs_low_hot     3           85               powerdown.vce_max (V)          1.332  at most 1.5               met     extracted
+ff_wcs_low_hot     3           85               powerdown_en.en_open_mv (mV)   136.8  at most 1000              met     extracted
+ff_wcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)  3.438  at most 20                met     extracted
+ff_wcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)   3.744  at most 20 (information)  met     extracted
+ff_wcs_high_cold   3.6         0                ac.bw_ghz (GHz)                10.17  at least 6                met     extracted
+ff_wcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.842  6.24 to 8.32              met     extracted
+ff_wcs_high_cold   3.6         0                enable.settle_ns (ns)          18.8   at most 100               met     extracted
+ff_wcs_high_cold   3.6         0                powerdown.idd_ua (uA)          3.378  at most 20 (information)  met     extracted
+ff_wcs_high_cold   3.6         0                powerdown.vce_max (V)          1.176  at most 1.5               met     extracted
+ff_wcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)   101    at most 1000              met     extracted
+ff_wcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)  3.378  at most 20                met     extracted
+ff_wcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)   3.647  at most 20 (information)  met     extracted
+ff_wcs_high_hot    3.6         85               ac.bw_ghz (GHz)                8.171  at least 6                met     extracted
+ff_wcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.733  6.24 to 8.32              met     extracted
+ff_wcs_high_hot    3.6         85               enable.settle_ns (ns)          18.79  at most 100               met     extracted
+ff_wcs_high_hot    3.6         85               powerdown.idd_ua (uA)          4.965  at most 20 (information)  met     extracted
+ff_wcs_high_hot    3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
+ff_wcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)   138.9  at most 1000              met     extracted
+ff_wcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)  4.965  at most 20                met     extracted
+ff_wcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)   5.274  at most 20 (information)  met     extracted
+ss_mixed_high_hot  3.6         85               ac.bw_ghz (GHz)                10.17  at least 6                met     extracted
+ss_mixed_high_hot  3.6         85               ac.gain_1g (V/V)               7.905  6.24 to 8.32              met     extracted
+ss_mixed_high_hot  3.6         85               enable.settle_ns (ns)          20.82  at most 100               met     extracted
+ss_mixed_high_hot  3.6         85               powerdown.idd_ua (uA)          5.057  at most 20 (information)  met     extracted
+ss_mixed_high_hot  3.6         85               powerdown.vce_max (V)          1.33   at most 1.5               met     extracted
+ss_mixed_high_hot  3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
+ss_mixed_high_hot  3.6         85               powerdown_en.idd_open_ua (uA)  5.057  at most 20                met     extracted
+ss_mixed_high_hot  3.6         85               powerdown_en.idd_vil_ua (uA)   5.251  at most 20 (information)  met     extracted
+=================  ==========  ===============  =============================  =====  ========================  ======  =========
+
 
 Schematic run and the operating point of the enable bench
 ---------------------------------------------------------

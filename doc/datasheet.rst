@@ -11,6 +11,8 @@ whose collectors are each loaded by two diode-connected npn13G2 of the same
 size in series, so the stage gain is the diode count (2) and follows neither
 the tail current nor the temperature. The tails are sg13_hv NMOS current
 sources, mirrored 1:21 from the reference current, and EN switches them off.
+A pull-down holds an open EN low, and in power-down a PMOS clamp joins the
+two stage-1 outputs.
 Each output sits two VBE below VCC, where the next stage's input wants it.
 
 Ports
@@ -26,7 +28,7 @@ INN     input      CM at VCC - 1.8 V
 OUTP    output     CM near VCC - 2 VBE   each loaded by 200 fF
 OUTN    output     CM near VCC - 2 VBE
 IREF    input      200 uA sunk           reference current into the mirror
-EN      input      0 V or VCC            high enables, low powers down
+EN      input      VCC-level CMOS        high enables, low or open powers down
 ======  =========  ====================  ==============================================
 
 Operating conditions
@@ -74,30 +76,30 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - tt, 12 seeds
-     - 7.75
+     - 7.787
      - 
-     - 8.021
+     - 7.994
      - V/V
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - ss, 3.0 V, 85 C and ff, 3.6 V, 0 C, 30 seeds
-     - 7.601
+     - 7.622
      - 
-     - 8.072
+     - 8.043
      - V/V
      - extracted
    * - Gain change, tails at 80% and 120%
      - tt
      - 
-     - 0.0363
+     - 0.03592
      - 
      - %
      - extracted
    * - -3 dB bandwidth, against the 1 GHz gain
      - every corner, 0 to 85 C
-     - 7.318
-     - 9.746
-     - 12.15
+     - 7.302
+     - 9.722
+     - 12.12
      - GHz
      - extracted
    * - Input noise density at 1 GHz
@@ -123,9 +125,9 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Settling after EN rises, to 1% of the 1 GHz gain
      - every corner
-     - 16.69
-     - 18.17
-     - 19.54
+     - 19.05
+     - 20.5
+     - 22.32
      - ns
      - extracted
    * - Highest VCE, enabled, 250 mVppd out
@@ -135,8 +137,36 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - 1.081
      - V
      - extracted
+   * - EN level when left open
+     - every corner, 1 uA into EN or 2.85 Mohm to each rail
+     - 116.8
+     - 120.3
+     - 138.9
+     - mV
+     - extracted
+   * - Supply current with EN open, IREF excluded
+     - every corner, 1 uA into EN or 2.85 Mohm to each rail
+     - 2.12
+     - 3.953
+     - 8.274
+     - uA
+     - extracted
+   * - Supply current with EN at 1.0 V, IREF excluded
+     - ff_hot, 3.6 V, 85 C
+     - 
+     - 
+     - 8.583
+     - uA
+     - extracted
+   * - Supply power change, EN at 0.7 VCC
+     - every corner
+     - 0.001182
+     - 0.002887
+     - 0.004914
+     - %
+     - extracted
    * - Highest VCE, EN low
-     - every corner at 3.6 V, 85 C
+     - every corner at 3.6 V, 85 C, 0 and -+200 mV in
      - 
      - 
      - 1.316
@@ -158,7 +188,7 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
      - every corner
-     - -30.91
+     - -30.9
      - -28.52
      - -26.95
      - dBc
@@ -166,8 +196,8 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
    * - Model gain error at 1 GHz
      - every corner, against the extracted macro
      - 
-     - 0.4042
-     - 0.4042
+     - 0.4048
+     - 0.4048
      - %
      - model
    * - 1 MHz gain over the 1 GHz gain
@@ -179,9 +209,9 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - model
    * - Output offset, mean ± 3 sigma
      - tt, 12 seeds
-     - -44.74
-     - -1.94
-     - 40.86
+     - -38.68
+     - 3.048
+     - 44.78
      - mV
      - extracted
    * - IREF pin voltage at 200 uA
@@ -198,6 +228,20 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - 208.3
      - uA
      - extracted
+   * - EN pull-down, EN open with 1 uA into it
+     - every corner
+     - 111.9
+     - 111.9
+     - 118.9
+     - kohm
+     - extracted
+   * - EN input current, EN at VCC
+     - every corner
+     - 8.256
+     - 10.26
+     - 11.23
+     - uA
+     - extracted
 
 .. electrical:end
 
@@ -212,7 +256,7 @@ poles of the devices differs from it slightly (see below).
 
 The response to a 4 mV differential step at the source, from the extracted
 macro with its wire resistance (``make records``). The step overshoots by
-4.6% at tt, 5.1% at ss_cold and 3.7% at ff_hot, with a 10 to 90% rise of 42
+4.5% at tt, 5.1% at ss_cold and 3.6% at ff_hot, with a 10 to 90% rise of 42
 to 45 ps, while the frequency response of the same run rises nowhere above
 its 1 GHz value. The cross-coupled neutralisation capacitors, 105 fF a side,
 are a local positive feedback. No row bounds the overshoot yet, and the
@@ -223,8 +267,9 @@ carries both.
 
 The gain at 1 GHz against temperature, from the model refitted every 5 C at
 each corner, with the extracted macro's points of the sign-off run beside it.
-The gain falls by 0.5% to 1.3% from 0 to 85 C, and the refitted model
-follows the transistor points within 0.2%.
+The gain falls by 0.5% to 1.4% from 0 to 85 C on the extracted macro. The
+refitted model reads 0.3% to 0.5% above the transistor points, since it
+carries the straps that the extraction leaves out, and falls by 0.6% to 1.5%.
 
 .. image:: gain_temperature.png
 
@@ -280,13 +325,25 @@ Using the macro
 Sink 200 uA into IREF from a current source. The IREF pin is the gate line of
 every tail, so it must carry nothing else, and the tails scale with it (the
 gain moves by well under 1% for 20% of tail current). Drive EN from a
-VCC-level CMOS output; EN has no pull-down yet, and an EN left open can turn
-the macro on. With EN low the tails are off and the supply current falls to
+VCC-level CMOS output. Below 1.0 V is power-down and above 0.7 VCC enables
+the macro, and the table gives the supply current and power at those two
+levels. A pull-down, an sg13_hv NMOS of 0.3 um by 10 um with its gate at VCC,
+holds an open EN low, so an EN left open is power-down even with 1 uA leaking
+into it or 2.85 Mohm to each rail. While EN is high it draws about 10 uA from
+the driver. The input inverter has long channels, so that an EN driver that
+sits a little above ground draws no shoot-through current worth counting.
+
+With EN low the tails are off and the supply current falls to
 under 10 uA. The reference keeps flowing: the power-down switch shunts IREF to
 VSS, so the 200 uA sunk into IREF is still drawn from the supply (208.27 uA in
 all at ff, 3.6 V and 85 C, powerdown bench on the extracted macro in the last
 sign-off run). Gate the reference with EN where the power-down budget counts
-it. After EN rises the gain settles within 20 ns.
+it. In power-down each stage still has a gain of about 2 at its bleed current,
+so a DC difference at the input would lift a stage-1 pair's VCE. A PMOS across
+the two stage-1 outputs, on while EN is low, holds them together, and the
+table's highest VCE with EN low includes 200 mV of either sign at the source.
+After EN rises the gain settles within 23 ns, about 3 ns of it in the
+enable buffer.
 
 Drive the inputs DC-coupled at VCC - 1.8 V from a differential source of about
 100 ohm. The outputs sit two VBE below VCC, about VCC - 1.6 V, which is the
@@ -306,7 +363,7 @@ model/fixgain.va is a Verilog-A model of the macro for lane-level
 simulation (``make model`` compiles it for ngspice). Its parameters are
 printed as fit_* figures by the sign-off bench model at each corner, and it
 agrees with the extracted macro on the 1 GHz gain within 0.41% and reads
-0.11 to 0.26 GHz more bandwidth in the last sign-off run; the model carries
+0.12 to 0.27 GHz more bandwidth in the last sign-off run; the model carries
 the straps, which the extraction leaves out. doc/model.rst describes it.
 
 Layout

@@ -183,7 +183,8 @@ with the same treatment.
      - Sixteen instances kept; each half regrouped as a cross-coupled quad so
        every line spans eight columns; neutralisation raised to 105 fF; a
        project goal of 7.2 GHz on the RC extraction
-     - goal bandwidth_margin of the layout configuration, 7.31 GHz at worst
+     - goal bandwidth_margin of the layout configuration, 7.30 GHz at worst
+       in the last sign-off run
    * - 22
      - Gain window under mismatch judged at tt alone; at ss, 3.0 V, 85 C
        mean - 3 sigma was 0.959 of the typical gain with 12 seeds
@@ -191,14 +192,22 @@ with the same treatment.
      - Project rows of 30 samples at ss, 3.0 V, 85 C and ff, 3.6 V, 0 C, with
        goals on their mean -+ 3 sigma over the typical gain
      - rows gain_1g_mismatch_low_ss_85 and gain_1g_mismatch_high_ff_0, goals
-       gain_spread_mismatch_low and _high (7.601 and 8.072 V/V, 0.965 and
-       1.025 of 7.879, ``signoff sim`` of the ac bench on the extracted macro)
+       gain_spread_mismatch_low and _high (7.622 and 8.043 V/V, 0.967 and
+       1.021 of 7.879, the last ``signoff run`` on the extracted macro)
    * - 23
      - EN left open: at ff, 3.6 V, 85 C an EN at 0.8 to 1.6 V draws 44 to
        288 uA, and a line leaking equally to both rails turns the macro on
      - serious
-     - A weak pull-down on EN, and a powerdown run with EN open; not built
-     - pending row en_open
+     - An sg13_hv_nmos pull-down (0.3 um by 10 um, gate at VCC) on EN, sized
+       in the review of the power-down changes below, and a long-channel input
+       inverter; an open EN now sits at 112 to 139 mV and the supply current
+       stays at 2.12 to 8.27 uA. With the pull-down left out of the
+       schematic, the long-channel inverter alone kept the supply current
+       at 10.5 uA at ff_hot, but the open EN sat at VCC/2 between the two
+       leaks, so the EN level is held by a row of its own
+     - rows en_open_level (at most 1.0 V), powerdown_current_en_open (every
+       corner) and powerdown_current_en_low_limit (EN at 1.0 V, ff_hot),
+       powerdown_en bench on the extracted macro
    * - 24
      - The reference keeps flowing in power-down (208 uA from the supply at
        ff, 3.6 V, 85 C) and the datasheet said the supply falls under 10 uA
@@ -210,9 +219,13 @@ with the same treatment.
      - In power-down each stage keeps a gain of about 2, so a 200 mV input
        difference lifts the stage-1 pair VCE to 1.53 V at ff, 3.6 V, 85 C
      - serious
-     - A stronger stage-1 bleed or a power-down clamp, and the VCE row run
-       with the input difference of either sign; not built
-     - pending row powerdown_vce_input
+     - A PMOS clamp across the stage-1 outputs, on in power-down (a stronger
+       bleed cannot do it, row g below); with -+200 mV at the source the
+       highest VCE is 1.24 V at ff, 3.6 V, 85 C, and 1.528 V with the clamp
+       left out of the schematic
+     - row vce_max_powerdown, whose powerdown bench now runs 0 and -+200 mV
+       at the source (1.316 V at worst, set by the run with no input
+       difference)
    * - 26
      - The fit held the pair's collector at its base, the diode's own
        fixture, so resistance_ratio read 1.000000 at every corner; the mid
@@ -311,8 +324,9 @@ Before the pull-down on EN and the stage-1 power-down change (rows 23 and 25)
 were drawn, the plan's bias and power-down sections were worked through by a
 review that read only the specification and the plan. Its figures come from
 schematic decks of one stage or the bias cell at the kit's corners (ngspice,
-one thread), with 200 mV at the 100 ohm source where it applies. None of
-these parts is built yet; each row's cover is the run to be added with it.
+one thread), with 200 mV at the 100 ohm source where it applies. The fixes of
+rows g to j and l are built as sized here, and each row's cover names the run
+that now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +344,9 @@ these parts is built yet; each row's cover is the run to be added with it.
        20 uA power-down limit
      - serious
      - Keep the 1 uA-class bleed and clamp the stage-1 outputs instead
-     - the powerdown bench with -+200 mV at ff_hot and at hbt bcs, MOS ss,
-       res wcs, 3.6 V, 85 C (to be added)
+     - row vce_max_powerdown, powerdown bench with 0 and -+200 mV at every
+       corner at 3.6 V, 85 C, and the crossings run (``make crossings``) at
+       hbt bcs, MOS ss, res wcs
    * - h
      - An sg13_hv_nmos clamp across the stage-1 outputs barely turns on, its
        source 2.6 V above its body: 244 mV left between the outputs and VCE
@@ -340,7 +355,9 @@ these parts is built yet; each row's cover is the run to be added with it.
      - sg13_hv_pmos W=1u L=0.45u across the stage-1 outputs, gate on the
        restored EN: 4 mV left and VCE 1.250 to 1.266 V; enabled, stage-1
        bandwidth -0.1% and 0.2 pA of leakage
-     - the same runs, and the ac and stability benches at every corner
+     - the same runs; enabled, the ac bench reads 7.302 GHz at ss, 3.0 V,
+       85 C against 7.318 GHz before the clamp (extracted); the stability
+       bench is not built yet (pending row stability)
    * - i
      - A weak pull-down fails: about 1.2 Mohm lets 1 uA into an open EN lift
        it to 0.78 V at ff, 3.6 V, 85 C (inverter 16 to 86 uA) and to 1.58 V
@@ -350,8 +367,9 @@ these parts is built yet; each row's cover is the run to be added with it.
      - sg13_hv_nmos W=0.3u L=10u from EN to VSS, gate at VCC: 84 to 161 kohm,
        EN at 0.12 to 0.14 V against 1 uA from VCC or 2.85 Mohm to each rail;
        6 to 15 uA from the EN driver only while EN is high
-     - the powerdown bench with EN open, 1 uA from VCC and 2.85 Mohm to each
-       rail, at ff_hot and ss_cold (to be added)
+     - rows en_open_level and powerdown_current_en_open, powerdown_en bench
+       with EN open, 1 uA from VCC and 2.85 Mohm to each rail, at every
+       corner
    * - j
      - The minimum EN inverter draws 17.7 uA at EN = 0.8 V and 142 uA at
        most at ff, 3.6 V, 85 C, so a driver low at 0.5 to 0.8 V breaks the
@@ -360,7 +378,9 @@ these parts is built yet; each row's cover is the run to be added with it.
      - A long-channel input inverter (PMOS 0.3u/2u, NMOS 0.3u/10u) before two
        minimum ones: 0.12 uA at 0.8 V, 57 uA at the switching point, enable
        2.5 ns slower; the datasheet states VIL 1.0 V and VIH 0.7 VCC
-     - the powerdown bench with EN at 1.0 V through 1 kohm (to be added)
+     - row powerdown_current_en_low_limit, powerdown_en bench with EN at
+       1.0 V through 1 kohm; row enable_high_limit, power bench with EN at
+       0.7 VCC
    * - k
      - A 1 us EN ramp releases the tails about 40 ns after its midpoint
      - minor
@@ -371,11 +391,17 @@ these parts is built yet; each row's cover is the run to be added with it.
      - The power-down VCE reads the stage nets, and on the extracted macro
        only nets labelled in the top cell can be probed
      - minor
-     - Label the stage outputs and tails of all three stages in the top cell
-     - the powerdown bench on the extracted macro
+     - None needed: the sign-off names the extracted nets after the
+       schematic's through LVS, so the bench probes ``xdut.m1p`` and
+       ``xdut.xs1.tail`` on the extracted macro as they are; only ports and
+       ENR carry labels in the top cell
+     - the powerdown bench on the extracted macro, which prints every
+       stage's VCE
 
 Checked and failing nothing: stages 2 and 3 in power-down (VCE 0.46 V with
 the clamp, at most 0.55 V without), the stronger bleed enabled (gain -0.03%),
 tail leakage at BIAS = 30 mV (20 nA for all three), and the tails within 1%
 26.5 to 26.8 ns after EN. With these sizes the power-down current at ff,
-3.6 V, 85 C comes to about 5.7 uA against 20 uA.
+3.6 V, 85 C comes to about 5.7 uA against 20 uA. As built, the powerdown bench
+reads 8.27 uA there on the extracted macro, as before the change, since the
+pull-down draws nothing with EN low and the clamp only joins two nodes.

@@ -347,3 +347,19 @@ diode stack with its straps, six dummies a mid node) met three failures:
   thermal shelf moves the voltage by 0.35 mV, close to the solver's
   tolerance, and at ff_hot rth_d read 663 or 685 ohm with a nodeset 1 mV
   apart. Only the thermal shelf depends on it.
+
+EN pull-down and stage-1 clamp
+------------------------------
+
+Two failures were met while adding the EN pull-down, the enable buffer and
+the stage-1 power-down clamp:
+
+- The first powerdown deck measured its three VCE readings (0 and -+200 mV
+  at the source) in three transient runs and compared them at the end. ngspice
+  opens a new plot for each analysis, so the first two readings were gone by
+  then, and the run printed no ``vce_max`` ("no such variable"). Fix: each
+  reading is kept in a control variable when it is measured.
+- The first drawn clamp failed DRC on pSD.e and Cnt.g1: the PMOS, turned so
+  that its strips face the two output bridges, has its pSD 0.4 um past the
+  active, and that reached the well tie's contacts. Fix: 0.45 um between the
+  tie and the PMOS. The clamp still fits the 4 um gap between the stages.

@@ -4,7 +4,7 @@ Layout
 The whole macro is one KLayout Python script, ``layout/fixgain.py``, which
 places the kit's PCells and draws the wiring as straight shapes. It imports
 one module for each block (``layout/gain_stage.py``, ``layout/tail.py`` and
-``layout/bias.py``), the drawing helpers of ``layout/kit.py`` and the strap
+``layout/bias.py`` and ``layout/clamp.py``), the drawing helpers of ``layout/kit.py`` and the strap
 solve of ``layout/straps.py``. ``make layout`` writes ``build/gds/fixgain.gds``
 and the strap record ``build/gds/fixgain_straps.json``, and prints the strap,
 density and line reports. Neither file is committed.
@@ -13,9 +13,14 @@ density and line reports. Neither file is committed.
 
 The macro is 549.94 um by 76.41 um (42021 um2, printed by ``make layout``).
 The three gain stages sit in a row from the inputs on the left to the outputs
-on the right, and the bias block, which holds the power-down switch and the
-enable inverter, sits at the bottom left. The mirror's reference lies in the
-tail rows.
+on the right, and the bias block, which holds the power-down switch, the EN
+pull-down and the enable buffer, sits at the bottom left. The mirror's
+reference lies in the tail rows. The stage-1 power-down clamp, one PMOS, sits
+in the gap after the first stage, midway between the two output bridges, each
+of its strips a via stack and a 2.9 um Metal5 spur from its bridge. Its gate
+line ENR, the restored EN, runs from the bias block on Metal5 along the
+bottom edge, between the IREF feed and the tails' VSS pads, and up the gap on
+Metal2. Its n-well is tied to the first stage's right supply vertical.
 
 Ports
 -----
@@ -298,14 +303,15 @@ Checks
 The last whole ``make signoff`` on this layout read SIGNOFF PASS for both
 configurations, each extracting the macro with its wire resistance. For
 ``signoff/fixgain_layout.toml`` that is zero errors in the kit's DRC deck, its
-recommended rules included, an LVS match, 1970 wiring resistors and 2273 fF of
-wiring capacitance in the extraction, and a worst bandwidth of 7.31 GHz at the
+recommended rules included, an LVS match, 2114 wiring resistors and 2317 fF of
+wiring capacitance in the extraction, and a worst bandwidth of 7.30 GHz at the
 ss process, 3.0 V and 85 C, which meets the specification's 6 GHz and the
 project's goal of 7.2 GHz. The planted layout fault ``strap_via`` (a supply
 hop with half its cuts) is caught by the strap check. Every locked row of
 ``signoff/fixgain.toml`` simulates the same RC-extracted macro, since its cell
 has the layout key, and its results table is in the README. The worst
-bandwidth there is 7.32 GHz at the same corner.
+bandwidth there is 7.30 GHz at the same corner. Before the EN buffer and the
+stage-1 clamp were added, both read 7.31 to 7.32 GHz.
 
 Before the supply wiring was redrawn, ``signoff sim signoff/fixgain.toml ac
 --corner ss_cold --at temp=85 --out build/supply/ac`` gave 4.99 GHz on the

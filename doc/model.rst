@@ -161,9 +161,8 @@ is missed at every corner, and by the transistors at tt too. At 250 mVppd the
 last pair swings its current between about 17% and 183% of nominal whatever
 the tail current, and the starved side's diodes work against the fixed output
 capacitance. The specification's stretch figure would need a lower output
-swing (the model read -38 dBc at 150 mVppd and -46 dBc at 100 mVppd at tt in
-the last ``make records`` run, made before the fit took in the straps and the
-stages' operating point, doc/records/hd3_amplitude.csv).
+swing (the model read -38.5 dBc at 150 mVppd and -46.1 dBc at 100 mVppd at
+tt in the last ``make records`` run, doc/records/hd3_amplitude.csv).
 
 Resistance ratio
 ----------------
@@ -250,6 +249,8 @@ simulator's temperature. A model fitted at 0 C and swept to 85 C read 0.2% of
 gain change where the transistors lose 1.5% at ss_cold, since the fitted
 resistances, charges and tail current all move with temperature. The temperature record of ``make
 records`` therefore refits the model every 5 C, as the sign-off fits it at
-each corner, and then tracks the transistor points within about 0.2%. Early
+each corner, and then reads 0.3% to 0.5% above the transistor points at 0
+and 85 C in the last ``make records`` run, which is the straps' part of the
+model agreement, and its fall from 0 to 85 C is within 0.11% of theirs. Early
 effect, high injection beyond the fitted sweep, and the tail's own output
 resistance are left out. The model has no noise.

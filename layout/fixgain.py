@@ -11,6 +11,7 @@ if folder not in sys.path:
 import pya
 
 import bias
+import clamp
 import gain_stage
 import kit
 import straps
@@ -22,6 +23,10 @@ BIAS_GAP = 4.0
 IREF_WIDTH = 1.0
 PORT_LENGTH = 3.0
 RISER_WIDTH = 2.0
+
+# ENR on Metal5 along the bottom, between the IREF feed (Metal4, up to 4.4 um)
+# and the pads of the tails' VSS stacks (Metal5, from 5.5 um)
+ENABLE = (4.75, 5.25)
 
 # supply pins at the middle stage, so the outer stages see equal drops
 SUPPLY_STAGE = "s2"
@@ -57,7 +62,7 @@ def draw(layout, network):
         raise ValueError(f"the tail rows must hold the reference's {tail.REFERENCE_FINGERS} fingers")
 
     # bias block at the left, flipped so that its IREF bar faces the first stage
-    block = bias.draw(layout)
+    block = bias.draw(layout, ENABLE)
     flip = pya.DCplxTrans(1.0, 180, True, pya.DVector(block.width, 0))
     kit.place(top, block.cell, block.width, 0, 180, True)
     block_pins = {net: moved(shapes, flip) for net, shapes in block.pins.items()}
@@ -141,6 +146,33 @@ def draw(layout, network):
     bar = first(block_pins, "IREF", "Metal2")
     network.wire("iref.pin", "iref.bar", "Metal3", iref.width(), iref.height())
     network.wire("iref.bar", "iref.switch", "Metal2", bar.width() / 2, bar.height())
+
+    # power-down clamp in the gap after the first stage, midway between its output bridges
+    clamp_block = clamp.draw(layout)
+    outputs = {net: first(pins[STAGES[0]], net, "Metal5") for net in ("OUTP", "OUTN")}
+    gap_left = lefts[0] + stages[0].width
+    pad_middle = sum(first(clamp_block.pins, net, "Metal5").center().y for net in outputs) / 2
+    offset = pya.DCplxTrans(pya.DVector(gap_left + (STAGE_GAP - clamp_block.width) / 2,
+                                        (outputs["OUTP"].bottom + outputs["OUTN"].top) / 2 - pad_middle))
+    kit.place(top, clamp_block.cell, offset.disp.x, offset.disp.y)
+    clamp_pins = {net: moved(shapes, offset) for net, shapes in clamp_block.pins.items()}
+
+    # each strip's pad straight onto its bridge
+    for net, output in outputs.items():
+        pad = first(clamp_pins, net, "Metal5")
+        kit.box(top, "Metal5", pad.left, min(pad.bottom, output.top), pad.right, max(pad.top, output.bottom))
+
+    # clamp well onto the first stage's right supply vertical
+    supply = first(clamp_pins, "VCC", "TopMetal1")
+    kit.box(top, "TopMetal1", gap_left - gain_stage.TOP_WIDTH, supply.bottom, supply.right, supply.top)
+
+    # ENR along the bottom on Metal5, then up the gap on Metal2 to the clamp gate
+    enr = first(block_pins, "ENR", "Metal5")
+    gate = first(clamp_pins, "ENR", "Metal2")
+    kit.box(top, "Metal5", enr.left, ENABLE[0], gate.right, ENABLE[1])
+    kit.via(top, gate.left + 0.05, ENABLE[0] + 0.05, gate.right - 0.05, ENABLE[1] - 0.05, "Metal2", "Metal5")
+    kit.box(top, "Metal2", gate.left, ENABLE[0], gate.right, gate.top)
+    kit.label(top, "Metal5", block.width + BIAS_GAP / 2, sum(ENABLE) / 2, "ENR")
 
     # ports, each labelled on its own metal in this cell
     head = stage_pins[0]

@@ -194,7 +194,7 @@ def stage_decks(corner, parameters):
 .option num_threads=1 reltol=1e-4
 {SOURCE}
 iref vcc iref 200u
-xbias vcc 0 iref vcc bias
+xbias vcc 0 iref vcc enr bias
 xstage vcc_dut 0 inp inn outp outn iref gain_stage
 {AC}
 .end

@@ -7,7 +7,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAIN = "signoff/fixgain.toml"
 OUTPUT = "build/crossings/fixgain_crossings.toml"
-BENCHES = ("ac", "powerdown", "enable")
+BENCHES = ("ac", "powerdown", "powerdown_en", "enable")
 MACRO = "fixgain"
 
 LOW, HIGH = 3.0, 3.6
@@ -31,6 +31,8 @@ CROSSINGS = [
     ("ff_wcs_low_hot", "ff", LOW, HOT, SLOW),
     ("ff_wcs_high_cold", "ff", HIGH, COLD, SLOW),
     ("ff_wcs_high_hot", "ff", HIGH, HOT, SLOW),
+    # fast HBTs with slow resistors: least bleed against the most leakage in power-down
+    ("ss_mixed_high_hot", "ss", HIGH, HOT, {"res": "wcs", "cap": "wcs", "hbt": "bcs"}),
 ]
 
 
@@ -134,7 +136,7 @@ def configuration(config):
     parts += [table_text("[[cell]]", cell) for cell in cells]
     parts += [table_text("[[bench]]", benches[name]) for name in BENCHES]
 
-    parts.append("# Locked rows of those benches, with no corner, supply or temperature of their own")
+    parts.append("# Rows of those benches, locked and the project's, with no corner, supply or temperature of their own")
     parts += [table_text("[[spec]]", row) for row in rows]
     return "\n\n".join(parts) + "\n"
 

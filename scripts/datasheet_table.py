@@ -33,7 +33,15 @@ ROWS = [
      ("enable_settle", "enable_settle", "enable_settle"), "ns", "extracted"),
     ("Highest VCE, enabled, 250 mVppd out", "every corner at 3.6 V, 85 C",
      (None, None, "vce_max"), "V", "extracted"),
-    ("Highest VCE, EN low", "every corner at 3.6 V, 85 C",
+    ("EN level when left open", "every corner, 1 uA into EN or 2.85 Mohm to each rail",
+     ("en_open_level", "en_open_level", "en_open_level"), "mV", "extracted"),
+    ("Supply current with EN open, IREF excluded", "every corner, 1 uA into EN or 2.85 Mohm to each rail",
+     ("powerdown_current_en_open", "powerdown_current_en_open", "powerdown_current_en_open"), "uA", "extracted"),
+    ("Supply current with EN at 1.0 V, IREF excluded", "ff_hot, 3.6 V, 85 C",
+     (None, None, "powerdown_current_en_low_limit"), "uA", "extracted"),
+    ("Supply power change, EN at 0.7 VCC", "every corner",
+     ("enable_high_limit", "enable_high_limit", "enable_high_limit"), "%", "extracted"),
+    ("Highest VCE, EN low", "every corner at 3.6 V, 85 C, 0 and -+200 mV in",
      (None, None, "vce_max_powerdown"), "V", "extracted"),
     ("Gain at 250 mVppd output, transient", "every corner",
      ("function", "function_tt", "function"), "V/V", "extracted"),
@@ -127,7 +135,7 @@ def run_figures(run, bench, folders, name, log):
 
 
 def extra_rows(run):
-    """Figures the benches print beside their rows: shelf, offset, IREF voltage, supply with IREF."""
+    """Figures the benches print beside their rows: shelf, offset, IREF voltage, supply with IREF, EN input."""
     spec = pathlib.Path(run) / "spec"
     shelf = {corner: log_figure(spec / "model" / corner / "command.log", "shelf_model_pct") for corner in CORNERS}
     samples = [path.name for path in (spec / "ac").glob("tt_sample_*")]
@@ -137,6 +145,8 @@ def extra_rows(run):
     bias = run_figures(run, "ac", places, "bias_v", "run.log")
     typical_bias = log_figure(spec / "ac" / "tt" / "run.log", "bias_v") if (spec / "ac" / "tt").is_dir() else None
     supply = log_figure(spec / "powerdown" / "ff_hot" / "run.log", "supply_ua")
+    pulldown = {corner: log_figure(spec / "powerdown_en" / corner / "run.log", "pulldown_kohm") for corner in CORNERS}
+    en_current = {corner: log_figure(spec / "power" / corner / "run.log", "en_high_ua") for corner in CORNERS}
     return [
         ("1 MHz gain over the 1 GHz gain", "every corner", min(shelf.values()), shelf["tt"], max(shelf.values()),
          "%", "model"),
@@ -144,6 +154,10 @@ def extra_rows(run):
          "mV", "extracted"),
         ("IREF pin voltage at 200 uA", "every corner, 0 to 85 C", min(bias), typical_bias, max(bias), "V", "extracted"),
         ("Supply current with EN low, IREF included", "ff_hot, 3.6 V, 85 C", None, None, supply, "uA", "extracted"),
+        ("EN pull-down, EN open with 1 uA into it", "every corner", min(pulldown.values()), pulldown["tt"],
+         max(pulldown.values()), "kohm", "extracted"),
+        ("EN input current, EN at VCC", "every corner", min(en_current.values()), en_current["tt"],
+         max(en_current.values()), "uA", "extracted"),
     ]
 
 

@@ -13,7 +13,9 @@ resistance of the pair's emitter path, ohmic parts included, so the stage gain
 is the diode count (2) and not bias or temperature. Each output sits two VBE
 below VCC, which is where the next base wants it. The tails are sg13_hv NMOS
 current sources mirrored from the bench's 200 uA reference, with a power-down
-switch and an enable inverter.
+switch, an enable buffer and a pull-down that holds an open EN in power-down.
+In power-down a PMOS clamp joins the two stage-1 outputs, so that a DC input
+difference cannot lift a pair's VCE over its limit.
 
 ```
                 +-----------+      +-----------+      +-----------+
@@ -23,7 +25,8 @@ switch and an enable inverter.
                 +-----+-----+      +-----+-----+      +-----+-----+
                       | tail             | tail             | tail
  IREF ------+---------+------------------+------------------+   BIAS
- EN   --> bias: power-down switch, EN inverter (reference fingers in the tail rows)
+ EN   --> bias: EN pull-down, enable buffer, power-down switch (reference fingers in the tail rows)
+            clamp across m1 in power-down
 ```
 
 The macro is drawn in KLayout Python from the kit's PCells and takes
@@ -47,7 +50,7 @@ describes the drawing and its checks.
 | INP, INN | input | CM at VCC - 1.8 V | from a 100 ohm differential source |
 | OUTP, OUTN | output | CM near VCC - 2 VBE | each loaded by 200 fF |
 | IREF | input | 200 uA sunk | reference current, at 0.72 to 0.88 V (figure bias_v of the ac bench, extracted macro, three corners at 0 to 85 C) |
-| EN | input | VCC-level CMOS | high enables, low is power-down |
+| EN | input | low below 1.0 V, high above 0.7 VCC | high enables; low or open is power-down (84 to 161 kohm pull-down) |
 
 ## Results
 
@@ -56,39 +59,43 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict PASS). Ever
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8788 | V/V | tt | 7.8788 | 7.8788 | met |
-| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7368 | V/V | ss_cold temp=85 | 7.7368 | 7.9348 | met |
-| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9348 | V/V | ff_hot temp=0 | 7.7368 | 7.9348 | met |
-| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.7496 | V/V | tt, 3sigma of 12 samples | 7.7496 | 8.0214 | met |
-| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 8.0214 | V/V | tt, 3sigma of 12 samples | 7.7496 | 8.0214 | met |
-| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.0363 | % | tt | 0.0363 | 0.0363 | met |
-| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 7.3179 | GHz | ss_cold temp=85 | 7.3179 | 12.152 | met |
+| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8787 | V/V | tt | 7.8787 | 7.8787 | met |
+| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7366 | V/V | ss_cold temp=85 | 7.7366 | 7.9348 | met |
+| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9348 | V/V | ff_hot temp=0 | 7.7366 | 7.9348 | met |
+| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.7869 | V/V | tt, 3sigma of 12 samples | 7.7869 | 7.9938 | met |
+| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 7.9938 | V/V | tt, 3sigma of 12 samples | 7.7869 | 7.9938 | met |
+| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.03592 | % | tt | 0.03592 | 0.03592 | met |
+| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 7.3017 | GHz | ss_cold temp=85 | 7.3017 | 12.12 | met |
 | input-referred noise density at 1 GHz from .noise, source resistance noiseless | at most 3 | 1.118 | nV/rtHz | ff_hot | 1.0686 | 1.118 | met |
 | supply power enabled, reference current included, from a transient | at most 46 | 42.265 | mW | tt | 42.265 | 42.265 | met |
-| supply current with EN low, reference current excluded | at most 20 | 8.2738 | uA | ff_hot | 8.2738 | 8.2738 | met |
-| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 19.537 | ns | ss_cold | 16.69 | 19.537 | met |
+| supply current with EN low, reference current excluded | at most 20 | 8.2739 | uA | ff_hot | 8.2739 | 8.2739 | met |
+| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 22.318 | ns | ss_cold | 19.053 | 22.318 | met |
 | highest collector-emitter voltage of any HBT, enabled, full signal | at most 1.5 | 1.0808 | V | ff_hot temp=85 vdd=3.6 | 1.063 | 1.0808 | met |
 | highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met |
-| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.799 | V/V | tt | 7.799 | 7.799 | met |
-| the same transient at every corner | at least 6.24 | 7.7344 | V/V | ss_cold | 7.7344 | 7.8407 | met |
-| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.4042 | % | tt | 0.38198 | 0.4042 | met on the schematic |
-| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -26.951 | dBc | ss_cold | -30.907 | -26.951 | missed on the schematic (stretch) |
+| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.7989 | V/V | tt | 7.7989 | 7.7989 | met |
+| the same transient at every corner | at least 6.24 | 7.7343 | V/V | ss_cold | 7.7343 | 7.8406 | met |
+| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.40479 | % | tt | 0.38262 | 0.40479 | met on the schematic |
+| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -26.949 | dBc | ss_cold | -30.905 | -26.949 | missed on the schematic (stretch) |
 | fitted diode series resistance over the pair's emitter-path resistance, lowest corner | at least 0.98 | 1.0052 | ohm/ohm | ss_cold | 1.0052 | 1.0056 | met on the schematic |
 | fitted diode series resistance over the pair's emitter-path resistance, highest corner | at most 1.02 | 1.0056 | ohm/ohm | tt | 1.0052 | 1.0056 | met on the schematic |
-| third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.189 | dBc | tt | -29.189 | -29.189 | missed (stretch) |
-| the model's third harmonic at typical, for goal hd3_model_error_db | at most -40 | -28.523 | dBc | tt | -28.523 | -28.523 | missed on the schematic (stretch) |
-| mean - 3 sigma of the gain under mismatch, ss, 3.0 V, 85 C | at least 6.24 | 7.601 | V/V | ss_cold temp=85, 3sigma of 30 samples | 7.601 | 7.8692 | met |
-| mean + 3 sigma of the gain under mismatch, ff, 3.6 V, 0 C | at most 8.32 | 8.0718 | V/V | ff_hot temp=0, 3sigma of 30 samples | 7.7954 | 8.0718 | met |
+| third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.188 | dBc | tt | -29.188 | -29.188 | missed (stretch) |
+| the model's third harmonic at typical, for goal hd3_model_error_db | at most -40 | -28.521 | dBc | tt | -28.521 | -28.521 | missed on the schematic (stretch) |
+| mean - 3 sigma of the gain under mismatch, ss, 3.0 V, 85 C | at least 6.24 | 7.6219 | V/V | ss_cold temp=85, 3sigma of 30 samples | 7.6219 | 7.8413 | met |
+| mean + 3 sigma of the gain under mismatch, ff, 3.6 V, 0 C | at most 8.32 | 8.0433 | V/V | ff_hot temp=0, 3sigma of 30 samples | 7.817 | 8.0433 | met |
+| supply current with EN open, 1 uA into it from VCC or 2.85 Mohm to each rail, reference excluded | at most 20 | 8.2739 | uA | ff_hot | 2.1202 | 8.2739 | met |
+| EN left open, 1 uA into it from VCC or 2.85 Mohm to each rail, against the datasheet's 1.0 V low limit | at most 1000 | 138.95 | mV | ff_hot | 116.82 | 138.95 | met |
+| supply current with EN at 1.0 V through 1 kohm, reference excluded | at most 20 | 8.583 | uA | ff_hot | 8.583 | 8.583 | met |
+| supply power with EN at 0.7 VCC against EN at VCC | at least -1, at most 1 | 0.0049141 | % | ff_hot | 0.0011824 | 0.0049141 | met |
 
 | Goal or fault | Result | Status |
 |---|---|---|
-| gain_spread_low | 0.98198 (at least 0.96) | pass |
-| gain_spread_high | 1.0181 (at most 1.04) | pass |
+| gain_spread_low | 0.98197 (at least 0.96) | pass |
+| gain_spread_high | 1.0146 (at most 1.04) | pass |
 | resistance_ratio_low | 1.0052 (at least 0.98) | pass |
 | resistance_ratio_high | 1.0056 (at most 1.02) | pass |
-| hd3_model_error_db | 0.666 (at most 3) | pass |
-| gain_spread_mismatch_low | 0.96474 (at least 0.96) | pass |
-| gain_spread_mismatch_high | 1.0245 (at most 1.04) | pass |
+| hd3_model_error_db | 0.6671 (at most 3) | pass |
+| gain_spread_mismatch_low | 0.96741 (at least 0.96) | pass |
+| gain_spread_mismatch_high | 1.0209 (at most 1.04) | pass |
 | pair_fourteen | caught by spec:resistance_ratio_low: 0.884317 ohm/ohm (at least 0.98) at ss_cold; 3 values from 0.88432 to 0.88741, 3 outside | pass |
 | switch_on_en | caught by spec:powerdown_current: 13875.3 uA (at most 20) at ff_hot | pass |
 <!-- results:end -->
@@ -96,7 +103,7 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict PASS). Ever
 The drawn macro has a configuration of its own, `signoff/fixgain_layout.toml`.
 Its last `signoff run`, extracted with wire resistance, read SIGNOFF PASS: zero
 DRC errors, an LVS match, an area of 42021 um2, the bandwidth row met on the
-RC-extracted netlist with 7.31 GHz at worst (ss, 3.0 V, 85 C), which also meets
+RC-extracted netlist with 7.30 GHz at worst (ss, 3.0 V, 85 C), which also meets
 the project's goal of 7.2 GHz, and the planted strap fault caught by the strap
 check.
 
@@ -158,7 +165,7 @@ rewrite the records, this page's results table and the datasheet's table.
 
 | Folder | Contents |
 |---|---|
-| design/ | the blocks, one SPICE subcircuit a file: gain_stage, bias, fixgain |
+| design/ | the blocks, one SPICE subcircuit a file: gain_stage, bias, clamp, fixgain |
 | layout/ | the KLayout script of the macro, one module a block, the drawing helpers and the strap solve |
 | model/ | the Verilog-A model, its fit and the comparison with the transistors |
 | benches/ | one ngspice deck per figure family, the shared fixture, the settling measurement, the model benches and the record benches |
