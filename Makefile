@@ -3,7 +3,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac ac_tail noise power powerdown powerdown_en enable tran model model_hd3
+BENCHES := ac ac_tail noise power powerdown powerdown_en enable tran stability kick step model model_hd3
 JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH

@@ -6,7 +6,7 @@ import sys
 import numpy
 
 TONE_HZ = 1e9
-EDGE_S = 20e-9
+EDGE_S = 3e-9
 BAND = 0.01
 FINAL_CYCLES = 10
 # the final value must be steady to a quarter of the band, and held for this long

@@ -5,7 +5,7 @@
 
 .subckt fixgain VCC VSS INP INN OUTP OUTN IREF EN
 
-xs1 VCC VSS INP INN M1P M1N IREF gain_stage
+xs1 VCC VSS INP INN M1P M1N IREF gain_stage_first
 xs2 VCC VSS M1P M1N M2P M2N IREF gain_stage
 xs3 VCC VSS M2P M2N OUTP OUTN IREF gain_stage
 xbias VCC VSS IREF EN ENR bias

@@ -77,7 +77,9 @@ Results
 Every figure below meets its limit at every crossing. The table was written
 by ``scripts/crossings_table.py`` from ``make crossings`` on the macro
 extracted with its wire resistance, with 105 fF of neutralisation a side, the
-EN pull-down and the stage-1 power-down clamp.
+EN pull-down and the stage-1 power-down clamp. The first stage's
+neutralisation has since been cut to 30 fF for stability, and this run has
+not been repeated on that macro.
 
 The gain at 1 GHz stays between 7.733 and 7.935 V/V. Against the typical
 7.879 V/V of ``signoff run signoff/fixgain.toml`` on the same macro, that is

@@ -69,43 +69,64 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - Source
    * - Differential gain at 1 GHz
      - every corner, 0 to 85 C
-     - 7.737
-     - 7.879
-     - 7.935
+     - 7.708
+     - 7.855
+     - 7.916
      - V/V
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - tt, 12 seeds
-     - 7.787
+     - 7.706
      - 
-     - 7.994
+     - 7.938
      - V/V
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - ss, 3.0 V, 85 C and ff, 3.6 V, 0 C, 30 seeds
-     - 7.622
+     - 7.557
      - 
-     - 8.043
+     - 8.056
      - V/V
      - extracted
    * - Gain change, tails at 80% and 120%
      - tt
      - 
-     - 0.03592
+     - 0.02533
      - 
      - %
      - extracted
    * - -3 dB bandwidth, against the 1 GHz gain
      - every corner, 0 to 85 C
-     - 7.302
-     - 9.722
-     - 12.12
+     - 6.38
+     - 8.118
+     - 9.801
      - GHz
+     - extracted
+   * - Lowest input resistance, 10 MHz to 60 GHz
+     - every corner, 50 ohm source a side
+     - 2.812
+     - 2.956
+     - 3.418
+     - ohm
+     - extracted
+   * - Ring 3 to 4 ns after a 2 mV kick
+     - tt, 25 ohm + 1 nH a side
+     - 
+     - 1.815e-05
+     - 
+     - mV
+     - extracted
+   * - Overshoot of a 4 mV source step
+     - every corner
+     - 0.91
+     - 1.115
+     - 1.38
+     - %
      - extracted
    * - Input noise density at 1 GHz
      - source noiseless, every corner
-     - 1.069
-     - 1.069
+     - 1.068
+     - 1.068
      - 1.118
      - nV/rtHz
      - extracted
@@ -125,8 +146,8 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Settling after EN rises, to 1% of the 1 GHz gain
      - every corner
-     - 19.05
-     - 20.5
+     - 19.09
+     - 20.54
      - 22.32
      - ns
      - extracted
@@ -174,51 +195,51 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Gain at 250 mVppd output, transient
      - every corner
-     - 7.734
-     - 7.799
-     - 7.841
+     - 7.709
+     - 7.777
+     - 7.821
      - V/V
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
      - tt, transient
      - 
-     - -29.19
+     - -29.27
      - 
      - dBc
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
      - every corner
-     - -30.9
-     - -28.52
-     - -26.95
+     - -30.95
+     - -28.56
+     - -26.98
      - dBc
      - model
    * - Model gain error at 1 GHz
      - every corner, against the extracted macro
      - 
-     - 0.4048
-     - 0.4048
+     - 0.4211
+     - 0.4245
      - %
      - model
    * - 1 MHz gain over the 1 GHz gain
      - every corner
-     - 99.58
-     - 99.8
-     - 100.2
+     - 99.91
+     - 100.1
+     - 100.5
      - %
      - model
    * - Output offset, mean ± 3 sigma
      - tt, 12 seeds
-     - -38.68
-     - 3.048
-     - 44.78
+     - -28.93
+     - 5.089
+     - 39.11
      - mV
      - extracted
    * - IREF pin voltage at 200 uA
      - every corner, 0 to 85 C
-     - 0.7245
-     - 0.8115
-     - 0.8845
+     - 0.7244
+     - 0.8114
+     - 0.8844
      - V
      - extracted
    * - Supply current with EN low, IREF included
@@ -256,14 +277,25 @@ poles of the devices differs from it slightly (see below).
 
 The response to a 4 mV differential step at the source, from the extracted
 macro with its wire resistance (``make records``). The step overshoots by
-4.5% at tt, 5.1% at ss_cold and 3.6% at ff_hot, with a 10 to 90% rise of 42
-to 45 ps, while the frequency response of the same run rises nowhere above
-its 1 GHz value. The cross-coupled neutralisation capacitors, 105 fF a side,
-are a local positive feedback. No row bounds the overshoot yet, and the
-stability of the neutralised stages is not yet shown, so the pending list
-carries both.
+1.1% at tt, 1.4% at ss_cold and 0.9% at ff_hot, with a 10 to 90% rise of 47
+to 51 ps, and the frequency response of the same run rises nowhere above its
+1 GHz value. The sign-off's step bench holds the overshoot to 2% at every
+corner, since an adaptive equaliser downstream must track any peaking of the
+time response, and a different amount at each corner.
 
 .. image:: step_response.png
+
+The group delay of the same run from 100 MHz to 6 GHz. It averages 38.4 ps at
+tt, 41.8 ps at ss_cold and 37.6 ps at ff_hot, and it varies by 1.8, 2.6 and
+0.8 ps across that band (doc/records/frequency_response.csv).
+
+.. image:: group_delay.png
+
+The three model curves below (gain against temperature and tail current, and
+third harmonic against amplitude) are from the records run before the first
+stage's neutralisation was cut to 30 fF. Their rerun on this macro stopped at
+tt and 75 C on an operating point and was not repeated (Design failures,
+model records at tt and 75 C); the 1 GHz gain moved by 0.3% with the cut.
 
 The gain at 1 GHz against temperature, from the model refitted every 5 C at
 each corner, with the extracted macro's points of the sign-off run beside it.
@@ -297,9 +329,9 @@ Every device heats with its own current, with a thermal time constant of
 about 8 ns (a pole near 20 MHz). Below that the pair and the diodes heat
 differently with the signal, and the low-frequency gain moves away from the
 1 GHz gain. A 4 mV step held for 100 ns on the extracted macro (``make
-records``, doc/records/shelf.csv) gives a low-frequency gain of 99.78% of the
-1 GHz gain at tt, 99.61% at ss_cold and 100.18% at ff_hot. The model's AC
-runs in the last sign-off give 99.80%, 99.58% and 100.18% (the 1 MHz row of
+records``, doc/records/shelf.csv) gives a low-frequency gain of 100.08% of
+the 1 GHz gain at tt, 99.96% at ss_cold and 100.44% at ff_hot. The model's AC
+runs in the last sign-off give 100.08%, 99.91% and 100.47% (the 1 MHz row of
 the table). In the
 step itself the output settles from 0.34% above its final value at tt (0.50%
 at ss_cold) 1 ns after the edge, with the thermal time constant.
@@ -351,10 +383,15 @@ input level of a following stage of the same kind. Each output is meant to
 drive about 200 fF. More load lowers the bandwidth, and the third harmonic at
 a given swing grows with it.
 
-Every figure here is for a resistive source of 50 ohm a side. The input
-stage is neutralised, so its input resistance depends on the feedback of
-that stage, and its stability with an inductive source, such as the emitter
-follower of a transimpedance stage, has not yet been shown.
+Every figure here is for a resistive source of 50 ohm a side. The stages'
+cross-coupled neutralisation is a local positive feedback, so the first
+stage, which faces the source, carries only 30 fF a side, about its pair's
+collector-base capacitance, and stages 2 and 3 carry 105 fF. The real part of
+the differential input impedance then stays positive from 10 MHz to 60 GHz at
+every corner (the table gives its lowest value), so no passive source can
+make the macro oscillate. A 2 mV kick from 25 ohm and 1 nH a side, like a
+transimpedance stage's emitter-follower output, leaves well under 1 mV of
+ring after 3 ns.
 
 Model
 -----
@@ -362,14 +399,14 @@ Model
 model/fixgain.va is a Verilog-A model of the macro for lane-level
 simulation (``make model`` compiles it for ngspice). Its parameters are
 printed as fit_* figures by the sign-off bench model at each corner, and it
-agrees with the extracted macro on the 1 GHz gain within 0.41% and reads
-0.12 to 0.27 GHz more bandwidth in the last sign-off run; the model carries
+agrees with the extracted macro on the 1 GHz gain within 0.43% and reads
+0.08 to 0.19 GHz more bandwidth in the last sign-off run; the model carries
 the straps, which the extraction leaves out. doc/model.rst describes it.
 
 Layout
 ------
 
-The macro is 549.94 um by 76.41 um (42021 um2). Inputs are on the left edge
+The macro is 528.04 um by 76.41 um (40348 um2). Inputs are on the left edge
 and outputs on the right edge. VCC sits on a bus along the bottom edge and
 VSS on a bus under the tails, both at the middle stage, and IREF and EN at
 the lower left. doc/layout.rst describes the drawing and lists every pin.

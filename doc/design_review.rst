@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed (rows 1 to 8), the first
 transistor cut again before the layout (rows 9 to 16), and the drawn macro
 with its wire resistance extracted (rows 17 to 21), and the drawn macro with
-its model on the RC extraction (rows 22 to 26). Each finding has its
+its model on the RC extraction (rows 22 to 26), and the regrouped arrays on
+the RC extraction, with their neutralisation and enable bench (rows 27 to
+30). Each finding has its
 failing case, its severity, the fix or the reason for none, and the run or
 test that covers it. Two faults met on the first transistor runs themselves,
 and the review of the regrouped arrays that fixed row 21, follow the table
@@ -183,8 +185,9 @@ with the same treatment.
      - Sixteen instances kept; each half regrouped as a cross-coupled quad so
        every line spans eight columns; neutralisation raised to 105 fF; a
        project goal of 7.2 GHz on the RC extraction
-     - goal bandwidth_margin of the layout configuration, 7.30 GHz at worst
-       in the last sign-off run
+     - goal bandwidth_margin of the layout configuration; met at 7.30 GHz
+       until the first stage's neutralisation was cut (row 28), now 6.38 GHz
+       and pending
    * - 22
      - Gain window under mismatch judged at tt alone; at ss, 3.0 V, 85 C
        mean - 3 sigma was 0.959 of the typical gain with 12 seeds
@@ -238,6 +241,46 @@ with the same treatment.
        the pair's VCB (1.0075 at 0 V, 1.0020 at 0.2 V)
      - rows resistance_ratio_low and _high, fault pair_fourteen (0.884 to
        0.887), ``tests/test_model_fit.py``
+   * - 27
+     - With 105 fF a side, about three times the pair's Cbc, each stage's
+       neutralisation feeds current forward: a 4 mV source step overshot
+       4.5% (tt), 5.1% (ss) and 3.6% (ff) with no peaking in the ac
+       magnitude, and the bandwidth of 7.30 GHz was partly that zero
+     - serious
+     - A step bench and a row of at most 2% overshoot at every corner; the
+       stage-1 neutralisation cut to 30 fF (row 28), which leaves 1.12%,
+       1.38% and 0.91%; the bandwidth goal of 7.2 GHz is missed at 6.38 GHz
+       after three attempts and stands in the pending list
+     - row step_overshoot, step bench on the extracted macro
+   * - 28
+     - The real part of the differential input impedance was negative from
+       about 1.2 GHz, down to -264 (tt), -277 (ss) and -272 ohm (ff) near
+       3.2 GHz; from 25 ohm + 1 nH a side a 2 mV kick started an 11.3 GHz
+       oscillation of 230 mVpp at the output (tt)
+     - serious
+     - Stage 1's neutralisation cut to 30 fF, about its Cbc and track
+       coupling (34 fF turns the real part negative again); stages 2 and 3
+       keep 105 fF. Lowest real part 2.81 to 3.42 ohm, kick ring under
+       1 uV. Input damping (a series or shunt resistor) was run and not
+       built
+     - rows input_resistance (every corner) and kick_ring (tt), stability and
+       kick benches on the extracted macro
+   * - 29
+     - The enable bench ran 150 ns at 5 ps steps, 15 minutes alone at ss on
+       the RC extraction, with a 60-minute time-out
+     - minor
+     - EN rises at 3 ns and the run ends at 60 ns with 10 ps steps; the
+       settling it reads moved by at most 0.004 ns (20.498, 22.318 and
+       19.053 ns before, 20.496, 22.314 and 19.054 ns after, tt, ss and ff)
+       and the three corners took 1 min 55 s together
+     - row enable_settle; ``signoff sim signoff/fixgain.toml enable --corner
+       tt,ss_cold,ff_hot``
+   * - 30
+     - The README's preamble and areas, the layout document's checks and its
+       feed table were stale
+     - minor
+     - Regenerated from the last whole RC run; each figure names its run
+     - README results, layout document
 
 Found on the first transistor runs
 ----------------------------------

@@ -363,3 +363,54 @@ the stage-1 power-down clamp:
   that its strips face the two output bridges, has its pSD 0.4 um past the
   active, and that reached the well tie's contacts. Fix: 0.45 um between the
   tie and the PMOS. The clamp still fits the 4 um gap between the stages.
+
+Bandwidth under the stability rows
+----------------------------------
+
+With 105 fF of neutralisation in every stage the input resistance was
+negative above about 1.2 GHz and the step overshot by up to 5.1%. Cutting
+stage 1's capacitors to 30 fF holds both rows, but the worst bandwidth then
+falls from 7.30 to 6.38 GHz at ss, 3.0 V, 85 C, under the project's 7.2 GHz
+goal. The attempts below are hand runs on the RC-extracted netlist of the
+drawn macro with the capacitors or tails resized in the netlist (ngspice,
+one thread), except the first line, which is ``signoff sim
+signoff/fixgain.toml ac --corner ss_cold --at temp=85`` on the redrawn
+macro. Input resistance is the lowest real part from 10 MHz to 60 GHz over
+the three corners, overshoot the worst of the three (the stronger tails ran
+at tt and ss only).
+
+=====================================  =========  ==========  =========
+Attempt                                Bandwidth  Input res.  Overshoot
+=====================================  =========  ==========  =========
+stage 1 at 30 fF, drawn                6.38 GHz   2.81 ohm    1.38%
+stage 1 at 32 fF                       6.38 GHz   0.24 ohm    1.41%
+stage 1 at 34 fF                       6.40 GHz   -2.35 ohm   1.46%
+stages 2 and 3 at 115 fF               6.46 GHz   2.25 ohm    1.79%
+stages 2 and 3 at 120 fF               6.51 GHz   2.20 ohm    2.06%
+tails 4.8% stronger (88 fingers)       6.52 GHz   2.48 ohm    1.27%
+1.5 kohm across the input, stage 1 42  6.54 GHz   1.21 ohm    1.77%
+=====================================  =========  ==========  =========
+
+None reaches 7.2 GHz, and the gains do not add up to it either. More
+neutralisation in stages 2 and 3 is the feedforward zero again, and the
+overshoot row stops it near 115 fF. The stronger tails cost about 2 mW of the
+power row's 3.7 mW of room, and the input shunt is a new element at the input
+that would need its own review and costs 0.12 nV/rtHz of noise. None of them
+was built; the goal is in the pending list with its best figure, and the
+bandwidth row of the specification (6 GHz) is met.
+
+Model records at tt and 75 C
+----------------------------
+
+After the first stage's neutralisation was cut, ``make records`` stopped in
+the model's temperature record at tt and 75 C: the transistor deck of the fit
+found no operating point ("Transient op failed, timestep too small"). The fit
+takes the benches' enabled hints and renames the stage nets to the extracted
+netlist's names (``xdut.xs1.tail`` to ``xdut.xs1_tail``), but not the bias
+block's, so the hints that hold ENB and the enable buffer low never reached
+the extracted macro, which is the trigger described above under the
+operating point that depends on the extraction's numbering. Fix: the renaming
+covers ``xbias`` too. The failing deck, run by hand with the renamed hints,
+converged (tail current 4.30 mA) where it had failed before. The records run
+was not repeated after the fix, so the model curves of the datasheet are from
+the run before the cut.

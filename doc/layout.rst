@@ -11,7 +11,7 @@ density and line reports. Neither file is committed.
 
 .. image:: layout.png
 
-The macro is 549.94 um by 76.41 um (42021 um2, printed by ``make layout``).
+The macro is 528.04 um by 76.41 um (40348 um2, printed by ``make layout``).
 The three gain stages sit in a row from the inputs on the left to the outputs
 on the right, and the bias block, which holds the power-down switch, the EN
 pull-down and the enable buffer, sits at the bottom left. The mirror's
@@ -70,7 +70,9 @@ the track's own metal, and side p's cross it on a Z of a metal of its own
 (TopMetal2 for the outputs, Metal4 for the inputs and Metal2 for the middle
 nodes), with a via field at each end that reaches back along the segment.
 
-Each neutralisation capacitor, 105 fF, sits at the left end of its array,
+Each neutralisation capacitor, 105 fF in stages 2 and 3 and 30 fF in stage 1
+(a plate 4.25 um wide, which also makes the first stage 22 um shorter), sits
+at the left end of its array,
 where both its nets end: its bottom plate abuts its input track and its top
 plate is strapped on TopMetal1 to the output track of the other half. The
 output leaves at the right end, where the output track turns onto the input
@@ -266,7 +268,10 @@ pairs' emitter pads) and the middle node of its own side (15 fF, which moves
 in phase with half the swing). The neutralisation was raised from 78 to
 105 fF a side at the same time, which the regrouped wiring allows without
 peaking: the ac bench read no gain above its 1 GHz value up to 30 GHz at tt,
-ss at 0 C and ff at 0 and 85 C (hand runs of the decks of that run).
+ss at 0 C and ff at 0 and 85 C (hand runs of the decks of that run). That
+much neutralisation in the first stage made the input resistance negative,
+and the first stage now carries 30 fF (Design failures, bandwidth under the
+stability rows).
 
 Neutralisation feed
 -------------------
@@ -303,15 +308,17 @@ Checks
 The last whole ``make signoff`` on this layout read SIGNOFF PASS for both
 configurations, each extracting the macro with its wire resistance. For
 ``signoff/fixgain_layout.toml`` that is zero errors in the kit's DRC deck, its
-recommended rules included, an LVS match, 2114 wiring resistors and 2317 fF of
-wiring capacitance in the extraction, and a worst bandwidth of 7.30 GHz at the
-ss process, 3.0 V and 85 C, which meets the specification's 6 GHz and the
-project's goal of 7.2 GHz. The planted layout fault ``strap_via`` (a supply
+recommended rules included, an LVS match, 2145 wiring resistors and 2291 fF of
+wiring capacitance in the extraction, and a worst bandwidth of 6.38 GHz at the
+ss process, 3.0 V and 85 C, which meets the specification's 6 GHz but misses
+the project's goal of 7.2 GHz (the verdict is SIGNOFF OPEN, with the goal in
+the pending list). The planted layout fault ``strap_via`` (a supply
 hop with half its cuts) is caught by the strap check. Every locked row of
 ``signoff/fixgain.toml`` simulates the same RC-extracted macro, since its cell
 has the layout key, and its results table is in the README. The worst
-bandwidth there is 7.30 GHz at the same corner. Before the EN buffer and the
-stage-1 clamp were added, both read 7.31 to 7.32 GHz.
+bandwidth there is 6.38 GHz at the same corner. With 105 fF of neutralisation
+in the first stage both read 7.30 GHz, and 7.31 to 7.32 GHz before the EN
+buffer and the stage-1 clamp were added.
 
 Before the supply wiring was redrawn, ``signoff sim signoff/fixgain.toml ac
 --corner ss_cold --at temp=85 --out build/supply/ac`` gave 4.99 GHz on the

@@ -26,8 +26,9 @@ emitter-path resistance r_p. Each pair collector feeds two diodes in series
 from VCC, a logarithmic load with resistance r_d in each diode. Both
 resistances carry the drawn straps of their path. Beta sets the
 base current that each stage draws from the one before. The fixed node
-capacitances are the pair's Cbc to the opposite output, the 105 fF
-neutralisation to the same-side output, the collector-substrate capacitance at
+capacitances are the pair's Cbc to the opposite output, the neutralisation
+to the same-side output (cn, 105 fF, and cn_first, 30 fF, in the first
+stage), the collector-substrate capacitance at
 each output, the mid-node capacitance (the bottom diode's collector and the
 dummies' base-collector junctions) and the drawn wiring of every net.
 
@@ -89,8 +90,8 @@ fits again and prints the model's third harmonic at 250 mVppd output and
 Figures
 -------
 
-From ``signoff sim signoff/fixgain.toml model --corner tt,ss_cold,ff_hot``
-and the same run of ``model_hd3``, on the RC-extracted macro. Transistor
+From the model and model_hd3 benches of the last whole ``make signoff``, on
+the RC-extracted macro with its first stage's neutralisation at 30 fF. Transistor
 figures are from the extracted layout, one-stage transistor figures from the
 gain stage's schematic, and the fit from the gain stage's schematic devices
 at the extracted macro's operating point.
@@ -107,9 +108,9 @@ at the extracted macro's operating point.
      - 3.038
      - 2.077
    * - r_d, one diode with half the load straps (ohm)
-     - 2.537
+     - 2.536
      - 3.054
-     - 2.088
+     - 2.087
    * - resistance_ratio r_d / r_p
      - 1.0056
      - 1.0052
@@ -118,44 +119,53 @@ at the extracted macro's operating point.
      - 26.1
      - 29.0
      - 23.3
+   * - neutralisation cn, stages 2 and 3 (fF)
+     - 106.5
+     - 116.9
+     - 96.0
+   * - neutralisation cn_first, stage 1 (fF)
+     - 30.0
+     - 33.0
+     - 27.1
    * - fitted tail current (mA)
      - 4.203
      - 3.786
      - 4.625
    * - gain, extracted macro (V/V)
-     - 7.879
-     - 7.845
-     - 7.892
+     - 7.855
+     - 7.818
+     - 7.872
    * - gain, model (V/V)
-     - 7.911
-     - 7.877
-     - 7.922
+     - 7.889
+     - 7.851
+     - 7.902
    * - gain_error_pct
-     - 0.40
-     - 0.40
-     - 0.38
+     - 0.42
+     - 0.42
+     - 0.39
    * - bandwidth, extracted macro (GHz)
-     - 9.75
-     - 9.00
-     - 9.67
+     - 8.12
+     - 7.54
+     - 8.17
    * - bandwidth, model (GHz)
-     - 9.95
-     - 9.26
-     - 9.78
+     - 8.27
+     - 7.72
+     - 8.26
    * - HD3 at 250 mVppd, model (dBc)
-     - -28.5
+     - -28.6
      - -27.0
      - -30.9
 
 The extracted netlist has no strap resistance (see the layout document,
 Straps), so the model, which carries the straps, reads the extraction's gain
-high. Of the 0.40% at tt, 0.37% is the straps: a hand run of the tt model
-deck with the strap parts taken out of r_p and r_d reads 7.882 V/V, 0.03%
-from the extraction.
+high. Before the first stage's neutralisation was cut, 0.37% of the 0.40%
+at tt was the straps: a hand run of the tt model deck with the strap parts
+taken out of r_p and r_d read 7.882 V/V, 0.03% from the extraction. That hand
+run was not repeated on this macro, where the error is 0.42%.
 
 At tt the one-stage comparison reads 1.990 V/V from the schematic and
 1.993 V/V from the model, with 16.1 and 16.3 GHz of bandwidth. The tran bench
-reads -29.2 dBc of third harmonic from the extracted macro at tt (the last
+reads -29.3 dBc of third harmonic from the extracted macro at tt (the last
 whole sign-off), 0.7 dB better than the model. The stretch row hd3 (-40 dBc)
 is missed at every corner, and by the transistors at tt too. At 250 mVppd the
 last pair swings its current between about 17% and 183% of nominal whatever

@@ -18,6 +18,17 @@ import straps
 import tail
 
 STAGES = ("s1", "s2", "s3")
+
+# neutralisation plate width a stage, at gain_stage.CAP_Y
+CAP_X = {
+    # 30 fF, about the pair's Cbc and track coupling; from 34 fF the real
+    # part of the input impedance goes negative
+    "s1": 4.25,
+    # 105 fF, about three Cbc: cancels the Miller charge at a gain of 2
+    "s2": 15.2,
+    "s3": 15.2,
+}
+
 STAGE_GAP = 4.0
 BIAS_GAP = 4.0
 IREF_WIDTH = 1.0
@@ -71,7 +82,7 @@ def draw(layout, network):
     stages, stage_pins, lefts = [], [], []
     x = block.width + BIAS_GAP
     for name in STAGES:
-        stage = gain_stage.draw(layout, network, name)
+        stage = gain_stage.draw(layout, network, name, CAP_X[name])
         kit.place(top, stage.cell, x, 0)
         shift = pya.DCplxTrans(pya.DVector(x, 0))
         stages.append(stage)

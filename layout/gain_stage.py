@@ -96,17 +96,16 @@ RAIL_SPAN_BY_STRAP = 2.4
 # dummy collector riser, beside the emitter pad
 DUMMY_RISER = (1.2, 1.6)
 
-# Neutralisation, 105 fF a side, at the left end of the array where both its
-# nets end: each bottom plate abuts its input track, and its top plate is
-# strapped to the output track of the other half.  Both input tracks pass
-# between the plates, and each plate keeps 1.2 um from the other input's
-# track, which sets CAP_Y.  At this end each capacitor is within 10 ohm of the
-# node where the extraction joins its nets' transistors, the leftmost of each.
-CAP_X, CAP_Y = 15.2, 4.6
+# Neutralisation at the left end of the array where both its nets end: each
+# bottom plate abuts its input track, and its top plate is strapped to the
+# output track of the other half.  Both input tracks pass between the plates,
+# and each plate keeps 1.2 um from the other input's track, which sets CAP_Y;
+# each stage gives its own plate width.  At this end each capacitor is within
+# 10 ohm of the node where the extraction joins its nets' transistors, the
+# leftmost of each.
+CAP_Y = 4.6
 CAP_MARGIN = 0.6
-CAP_PITCH = CAP_X + 2 * CAP_MARGIN + 1.5
 CAP_LEFT = TOP_WIDTH + 1.64 + CAP_MARGIN
-ARRAY_LEFT = CAP_LEFT + 2 * CAP_PITCH - CAP_MARGIN + 0.2
 FEED_WIDTH = 5.0
 STRIP = 1.64
 EDGE_AFTER_ARRAY = 0.6 + STRIP + 1.64 + TOP_WIDTH
@@ -307,6 +306,11 @@ def column_x(origin, column):
     return origin + (column + 1) * PITCH_X + (CENTRE_GAP if column >= BLOCK else 0)
 
 
+def cap_pitch(cap_x):
+    """Slot of one neutralisation capacitor of plate width cap_x."""
+    return cap_x + 2 * CAP_MARGIN + 1.5
+
+
 def centre_x(origin):
     return (column_x(origin, BLOCK - 1) + column_x(origin, BLOCK)) / 2
 
@@ -387,7 +391,7 @@ def draw_joins(cell, halves, origin, network, name):
 METAL_ORDER = {metal: number for number, metal in enumerate(kit.METALS)}
 
 
-def draw_ends(cell, layout, halves, origin, width, network, name):
+def draw_ends(cell, layout, halves, origin, width, network, name, cap_x):
     """Neutralisation at the left end of the array, the input tracks out to the
     left edge and the output tracks round to the right edge.  Returns the
     stage's input and output access shapes and the far ends of every line."""
@@ -396,7 +400,7 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
     in_low, in_high, in_metal = TRACKS["in"]
     out_low, out_high, out_metal = TRACKS["out"]
     mid_low, mid_high, mid_metal = TRACKS["mid"]
-    cap = kit.pcell(layout, "cmim", w=f"{CAP_X}u", l=f"{CAP_Y}u")
+    cap = kit.pcell(layout, "cmim", w=f"{cap_x}u", l=f"{CAP_Y}u")
     top_plate = pya.Region(cap.begin_shapes_rec(kit.layer(layout, "TopMetal1"))).bbox().to_dtype(layout.dbu)
     array_left = column_x(origin, -1) + HBT_LEFT
     array_right = column_x(origin, COLUMNS) + HBT_RIGHT
@@ -430,7 +434,7 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
     # left end, outward from the array: INP's capacitor on the upper input
     # track, its top strapped to OUTP (lower out, side n), then INN's on the lower
     # input track, its top strapped to OUTN (upper out, side p)
-    left_caps = [(CAP_LEFT - CAP_MARGIN + CAP_PITCH, upper, lower), (CAP_LEFT - CAP_MARGIN, lower, upper)]
+    left_caps = [(CAP_LEFT - CAP_MARGIN + cap_pitch(cap_x), upper, lower), (CAP_LEFT - CAP_MARGIN, lower, upper)]
     for x, input_half, output_half in left_caps:
         strip = capacitor(x, input_half, output_half, "right")
         output_side = output_half.first
@@ -487,14 +491,15 @@ def draw_ends(cell, layout, halves, origin, width, network, name):
     return pins, ends
 
 
-def draw(layout, network, name):
+def draw(layout, network, name, cap_x):
+    """One stage, its neutralisation plates cap_x wide."""
     cell = layout.create_cell(f"gain_stage_{name}")
     hbt = kit.pcell(layout, "npn13G2", Nx=1)
 
     # vertical plan, from the bottom: tail block, lower rail, array, upper rail
     centre = kit.snap(tail.HEIGHT + RAIL_EDGE)
     height = kit.snap(centre + RAIL_EDGE)
-    origin = ARRAY_LEFT - HBT_LEFT
+    origin = CAP_LEFT + 2 * cap_pitch(cap_x) - CAP_MARGIN + 0.2 - HBT_LEFT
     array_right = column_x(origin, COLUMNS) + HBT_RIGHT
     width = kit.snap(max(array_right + EDGE_AFTER_ARRAY, centre_x(origin) + tail.REACH))
 
@@ -524,7 +529,7 @@ def draw(layout, network, name):
 
     # joins at the centre, capacitors and ports at the ends
     joins = draw_joins(cell, halves, origin, network, name)
-    pins, ends = draw_ends(cell, layout, halves, origin, width, network, name)
+    pins, ends = draw_ends(cell, layout, halves, origin, width, network, name, cap_x)
 
     # lines along the array, for the strap report
     upper, lower = halves

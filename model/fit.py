@@ -562,10 +562,12 @@ va a 0 {levels["middle"]:.4f}
     impedances = sweeps(folder, "diode")
     cj_d, tau_d = terminal_charge(impedances, *resistance(impedances)[:2])
 
-    # neutralisation capacitors of one side as drawn, in parallel
-    neutral = "\n".join(f"x{number} {device_call(fields, ['a', '0'])}"
-                         for number, fields in enumerate(instances_named(text, "gain_stage", "xcnp"), start=1))
-    cn = capacitance(folder, header, netlist, "neutral", f"""{neutral}
+    # neutralisation capacitors of one side as drawn, in parallel, inner and first stages
+    cns = {}
+    for key, stage_name in (("cn", "gain_stage"), ("cn_first", "gain_stage_first")):
+        neutral = "\n".join(f"x{number} {device_call(fields, ['a', '0'])}"
+                             for number, fields in enumerate(instances_named(text, stage_name, "xcnp"), start=1))
+        cns[key] = capacitance(folder, header, netlist, f"neutral_{key}", f"""{neutral}
 va a 0 dc {levels["input"]:.4f} ac 1""", "va")
 
     # dummies drawn on the middle node, at its level
@@ -581,7 +583,7 @@ va a 0 dc {levels["input"]:.4f} ac 1""", "va")
         parameters.update({f"{name}_{kind}": value for name, value in values.items()})
     parameters.update({
         "beta": beta, "cje_p": cje_p, "tau_p": tau_p, "cj_d": cj_d, "tau_d": tau_d,
-        "cbc": cbc, "ccs": ccs, "cn": cn, "cmid": cmid,
+        "cbc": cbc, "ccs": ccs, **cns, "cmid": cmid,
     })
     figures = {
         "pair_vce_v": levels["output"] - levels["tail"], "pair_vcb_v": over_base,

@@ -43,7 +43,7 @@
 // starting from zero bias can't drive the tail node far below ground.
 
 // one stage: pair, two diodes a side, mid and output node capacitance
-`define STAGE(inp, inn, outp, outn, midp, midn, tail, ep, en, xtp, xbp, xtn, xbn, tpp, tpn, ttp, tbp, ttn, tbn, cw_mid, cw_out) \
+`define STAGE(inp, inn, outp, outn, midp, midn, tail, ep, en, xtp, xbp, xtn, xbn, tpp, tpn, ttp, tbp, ttn, tbn, cw_mid, cw_out, cn_stage) \
     `PAIR_SIDE(inp, outn, ep, tail, tpp, ic_p) \
     `PAIR_SIDE(inn, outp, en, tail, tpn, ic_n) \
     I(tail, vss) <+ itail * tanh(V(tail, vss) / vknee); \
@@ -51,8 +51,8 @@
     `DIODE(midp, xbp, outn, tbp, id_bp) \
     `DIODE(vcc, xtn, midn, ttn, id_tn) \
     `DIODE(midn, xbn, outp, tbn, id_bn) \
-    I(inp, outp) <+ ddt(cn * V(inp, outp)); \
-    I(inn, outn) <+ ddt(cn * V(inn, outn)); \
+    I(inp, outp) <+ ddt(cn_stage * V(inp, outp)); \
+    I(inn, outn) <+ ddt(cn_stage * V(inn, outn)); \
     I(midp, vss) <+ ddt((cmid + cw_mid) * V(midp, vss)); \
     I(midn, vss) <+ ddt((cmid + cw_mid) * V(midn, vss)); \
     I(outp, vss) <+ ddt(cw_out * V(outp, vss)); \
@@ -99,7 +99,7 @@ module fixgain_stage(vcc, vss, inp, inn, outp, outn);
     real vt, vcrit, vj, current;
 
     analog begin
-        `STAGE(inp, inn, outp, outn, midp, midn, tail, ep, en, xtp, xbp, xtn, xbn, tpp, tpn, ttp, tbp, ttn, tbn, cw_mid, cw_out)
+        `STAGE(inp, inn, outp, outn, midp, midn, tail, ep, en, xtp, xbp, xtn, xbn, tpp, tpn, ttp, tbp, ttn, tbn, cw_mid, cw_out, cn)
     end
 endmodule
 
@@ -116,6 +116,8 @@ module fixgain(vcc, vss, inp, inn, outp, outn);
     thermal tpp3, tpn3, ttp3, tbp3, ttn3, tbn3;
 
     `PARAMETERS
+    // the first stage faces the source and carries less neutralisation
+    parameter real cn_first = 30e-15 from [0:inf);
     parameter real cw_in = 0 from [0:inf);
     parameter real cw_mid1 = 0 from [0:inf);
     parameter real cw_mid2 = 0 from [0:inf);
@@ -128,9 +130,9 @@ module fixgain(vcc, vss, inp, inn, outp, outn);
     real vt, vcrit, vj, current;
 
     analog begin
-        `STAGE(inp, inn, m1p, m1n, mid1p, mid1n, tail1, ep1, en1, xtp1, xbp1, xtn1, xbn1, tpp1, tpn1, ttp1, tbp1, ttn1, tbn1, cw_mid1, cw_out1)
-        `STAGE(m1p, m1n, m2p, m2n, mid2p, mid2n, tail2, ep2, en2, xtp2, xbp2, xtn2, xbn2, tpp2, tpn2, ttp2, tbp2, ttn2, tbn2, cw_mid2, cw_out2)
-        `STAGE(m2p, m2n, outp, outn, mid3p, mid3n, tail3, ep3, en3, xtp3, xbp3, xtn3, xbn3, tpp3, tpn3, ttp3, tbp3, ttn3, tbn3, cw_mid3, cw_out3)
+        `STAGE(inp, inn, m1p, m1n, mid1p, mid1n, tail1, ep1, en1, xtp1, xbp1, xtn1, xbn1, tpp1, tpn1, ttp1, tbp1, ttn1, tbn1, cw_mid1, cw_out1, cn_first)
+        `STAGE(m1p, m1n, m2p, m2n, mid2p, mid2n, tail2, ep2, en2, xtp2, xbp2, xtn2, xbn2, tpp2, tpn2, ttp2, tbp2, ttn2, tbn2, cw_mid2, cw_out2, cn)
+        `STAGE(m2p, m2n, outp, outn, mid3p, mid3n, tail3, ep3, en3, xtp3, xbp3, xtn3, xbn3, tpp3, tpn3, ttp3, tbp3, ttn3, tbn3, cw_mid3, cw_out3, cn)
 
         // Input wiring. Placed ahead of the stages, these two lines stop
         // ngspice's operating point with OpenVAF's build of this file.

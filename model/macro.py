@@ -137,7 +137,7 @@ def hints(netlist_text):
     """The benches' operating-point hints, on the extracted net names where the netlist has them."""
     text = (BENCHES / "hints_enabled.inc").read_text()
     if re.search(r"\bxs1_tail\b", netlist_text):
-        text = re.sub(r"xdut\.(xs\d)\.(\w+)", r"xdut.\1_\2", text)
+        text = re.sub(r"xdut\.(xs\d|xbias)\.(\w+)", r"xdut.\1_\2", text)
     return text
 
 

@@ -12,8 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 import numpy
 
-from records_measure import (BAND, RESPONSE_RECORD, SHELF_RECORD, STEP_RECORD, RecordError, read_record,
-                             response_figures, shelf_figures, step_figures, worst)
+from records_measure import (BAND, DELAY_BAND_HZ, RESPONSE_COLUMNS, RESPONSE_RECORD, SHELF_RECORD, STEP_RECORD,
+                             RecordError, read_record, response_figures, shelf_figures, step_figures, worst)
 
 SCRIPT = "scripts/plot_records.py"
 TARGET = "make records"
@@ -207,40 +207,61 @@ def step_outputs(results, command, run, output):
     pyplot.close(figure)
 
 
+def save_frequency_plot(figure, axes, ylabel, title, text, run, path):
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    caption(figure, text, run)
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.21)
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+
+
 def response_outputs(results, command, run, output):
     what = "differential gain from the 100 ohm source EMF, 200 fF loads"
-    columns = ("corner", "process", "vdd_v", "temp_c", "gain_1g", "gain_1g_db", "bandwidth_ghz", "status")
+    columns = ("corner", "process", "vdd_v", "temp_c", "gain_1g", "gain_1g_db", "bandwidth_ghz", "delay_ps",
+               "delay_spread_ps", "status")
     lines = []
     for name, result in results.items():
         corner, figures = result["corner"], result["figures"]
-        measured = ["", "", ""] if figures is None else [
-            f"{figures['gain_1g']:.4f}", f"{figures['gain_1g_db']:.3f}", f"{1e-9 * figures['bandwidth_hz']:.4f}"]
+        measured = ["", "", "", "", ""] if figures is None else [
+            f"{figures['gain_1g']:.4f}", f"{figures['gain_1g_db']:.3f}", f"{1e-9 * figures['bandwidth_hz']:.4f}",
+            f"{1e12 * figures['delay_mean_s']:.3f}", f"{1e12 * figures['delay_spread_s']:.3f}"]
         lines.append([name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", *measured,
                       status(result)])
     header = provenance(command, what) + [
         "Bandwidth is the first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value, "
-        "interpolated in log frequency."]
+        "interpolated in log frequency.",
+        f"Group delay is -d(phase)/d(omega) from {DELAY_BAND_HZ[0] / 1e6:g} MHz to {DELAY_BAND_HZ[1] / 1e9:g} GHz: "
+        "its mean, and its spread from highest to lowest."]
     write_record_file(output / "records" / "frequency_response.csv", header, columns, lines)
 
     figure, axes = pyplot.subplots(figsize=SIZE_IN, dpi=DPI)
     for result, figures, colour in plotted(results, axes):
-        frequency, gain_db = result["record"]
+        frequency, gain_db, _ = result["record"]
         label = (f"{corner_label(result['corner'])}: {figures['gain_1g']:.3f} V/V at 1 GHz, "
                  f"-3 dB at {1e-9 * figures['bandwidth_hz']:.2f} GHz")
         axes.semilogx(frequency, gain_db, color=colour, linewidth=1.2, label=label)
         axes.plot(figures["bandwidth_hz"], figures["gain_1g_db"] - 10 * numpy.log10(2), "o", color=colour,
                   markersize=4)
     axes.set_xlim(1e6, 1e11)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("differential gain (dB)")
-    axes.set_title("fixgain frequency response, extracted layout")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    caption(figure, f"{what}. Dots mark the -3 dB points. "
-            f"{worst_text(results, 'bandwidth_hz', 'min', 1e-9, 'Lowest bandwidth', 'GHz')}.", run)
-    figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.21)
-    figure.savefig(output / "frequency_response.png", dpi=DPI)
-    pyplot.close(figure)
+    save_frequency_plot(figure, axes, "differential gain (dB)", "fixgain frequency response, extracted layout",
+                        f"{what}. Dots mark the -3 dB points. "
+                        f"{worst_text(results, 'bandwidth_hz', 'min', 1e-9, 'Lowest bandwidth', 'GHz')}.",
+                        run, output / "frequency_response.png")
+
+    figure, axes = pyplot.subplots(figsize=SIZE_IN, dpi=DPI)
+    for result, figures, colour in plotted(results, axes):
+        label = (f"{corner_label(result['corner'])}: mean {1e12 * figures['delay_mean_s']:.1f} ps, "
+                 f"spread {1e12 * figures['delay_spread_s']:.2f} ps")
+        axes.semilogx(figures["delay_frequency_hz"], 1e12 * figures["delay_s"], color=colour, linewidth=1.2,
+                      label=label)
+    axes.set_xlim(*DELAY_BAND_HZ)
+    save_frequency_plot(figure, axes, "group delay (ps)", "fixgain group delay, extracted layout",
+                        f"{what}. {worst_text(results, 'delay_spread_s', 'max', 1e12, 'Largest spread', 'ps')}.",
+                        run, output / "group_delay.png")
 
 
 def shelf_outputs(results, response, command, run, output):
@@ -296,7 +317,7 @@ def main(arguments):
         config = load_config(config_path)
         step = corner_results(config, run, STEP_BENCH, step_figures, (STEP_RECORD, ("time", "source", "output")))
         response = corner_results(config, run, RESPONSE_BENCH, response_figures,
-                                  (RESPONSE_RECORD, ("frequency", "gain_db")))
+                                  (RESPONSE_RECORD, RESPONSE_COLUMNS))
         shelf = corner_results(config, run, STEP_BENCH, shelf_figures, (SHELF_RECORD, ("time", "source", "output")))
     except RunError as error:
         print(f"plot_records: {error}", file=sys.stderr)

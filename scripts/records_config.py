@@ -24,7 +24,7 @@ RECORDS = [
             "figure": "step.overshoot_pct",
             "unit": "%",
             "about": "overshoot of a 4 mV differential step at the source EMF, recorded for the datasheet; "
-                     "the specification bounds no overshoot",
+                     "the main configuration's step_overshoot row judges the step bench's own figure",
             "stretch": True,
         },
     },
@@ -47,7 +47,7 @@ RECORDS = [
     {
         "bench": {
             "name": "model_records",
-            "cell": ["fixgain", "gain_stage"],
+            "cell": ["fixgain", "gain_stage", "gain_stage_first"],
             "command": "python3 benches/records/model_records.py",
         },
         "row": {

@@ -1,4 +1,4 @@
-"""Step and frequency-response figures of the record benches."""
+"""Step and frequency-response figures of the record benches and of the step bench."""
 
 import math
 import os
@@ -18,10 +18,12 @@ LEAST_AFTER_EDGE_S = 2e-9
 LEAST_BEFORE_EDGE = 10
 HALF_POWER_DB = 10 * math.log10(2)
 REFERENCE_HZ = 1e9
+DELAY_BAND_HZ = (100e6, 6e9)
 
 STEP_RECORD = "step.dat"
 SHELF_RECORD = "shelf.dat"
 RESPONSE_RECORD = "response.dat"
+RESPONSE_COLUMNS = ("frequency", "gain_db", "phase")
 
 # the thermal tail: gain 1 ns after the edge against the mean of the last 5 ns
 SHELF_EARLY_S = 1e-9
@@ -121,8 +123,28 @@ def shelf_figures(time, source, output):
     }
 
 
-def response_figures(frequency, gain_db):
-    """Gain at 1 GHz and the first frequency above it where the gain is 3 dB below that."""
+def delay_figures(frequency, phase):
+    """Group delay, -d(phase)/d(omega), over the delay band: its points, mean and spread."""
+    low, high = DELAY_BAND_HZ
+    if frequency[0] > low or frequency[-1] < high:
+        raise RecordError(f"the sweep from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not span "
+                          f"{low:.3g} to {high:.3g} Hz")
+    delay = -numpy.gradient(phase, 2 * math.pi * frequency)
+    band = (frequency >= low) & (frequency <= high)
+    if numpy.count_nonzero(band) < 3:
+        raise RecordError("fewer than three points in the delay band")
+    inside = delay[band]
+    return {
+        "delay_frequency_hz": frequency[band],
+        "delay_s": inside,
+        "delay_mean_s": float(inside.mean()),
+        "delay_spread_s": float(inside.max() - inside.min()),
+    }
+
+
+def response_figures(frequency, gain_db, phase=None):
+    """Gain at 1 GHz and the first frequency above it where the gain is 3 dB below that, and the
+    group delay over the delay band where the phase is given."""
     if frequency[0] > REFERENCE_HZ or frequency[-1] <= REFERENCE_HZ:
         raise RecordError(f"the sweep from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not span 1 GHz")
     if frequency[0] <= 0:
@@ -145,11 +167,14 @@ def response_figures(frequency, gain_db):
         start = decades[previous]
     bandwidth = 10 ** (start + share * (decades[index] - start))
 
-    return {
+    figures = {
         "gain_1g_db": reference_db,
         "gain_1g": 10 ** (reference_db / 20),
         "bandwidth_hz": bandwidth,
     }
+    if phase is not None:
+        figures.update(delay_figures(frequency, phase))
+    return figures
 
 
 def worst(values, sense):
@@ -170,12 +195,12 @@ def shelf_record(folder):
 
 
 def response_record(folder):
-    return response_figures(*read_record(os.path.join(folder, RESPONSE_RECORD), ("frequency", "gain_db")))
+    return response_figures(*read_record(os.path.join(folder, RESPONSE_RECORD), RESPONSE_COLUMNS))
 
 
 def main(arguments):
-    if len(arguments) != 2 or arguments[1] not in ("step", "response"):
-        print("usage: records_measure.py step|response (in a signoff run, SIGNOFF_DIR names the folder)",
+    if len(arguments) != 2 or arguments[1] not in ("step", "short_step", "response"):
+        print("usage: records_measure.py step|short_step|response (in a signoff run, SIGNOFF_DIR names the folder)",
               file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
@@ -183,12 +208,17 @@ def main(arguments):
         print("records_measure: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        if arguments[1] == "step":
+        if arguments[1] in ("step", "short_step"):
             figures = step_record(folder)
-            shelf = shelf_record(folder)
-            lines = [
-                f"lf_gain = {shelf['lf_gain']:.5f}",
-                f"drift_pct = {shelf['drift_pct']:.4f}",
+            lines = []
+            # the step bench writes no thermal tail
+            if arguments[1] == "step":
+                shelf = shelf_record(folder)
+                lines = [
+                    f"lf_gain = {shelf['lf_gain']:.5f}",
+                    f"drift_pct = {shelf['drift_pct']:.4f}",
+                ]
+            lines += [
                 f"final_mv = {1e3 * figures['final']:.4f}",
                 f"step_gain = {figures['gain']:.4f}",
                 f"overshoot_pct = {figures['overshoot_pct']:.3f}",
@@ -200,6 +230,8 @@ def main(arguments):
             lines = [
                 f"gain_1g = {figures['gain_1g']:.4f}",
                 f"bw_ghz = {1e-9 * figures['bandwidth_hz']:.4f}",
+                f"delay_ps = {1e12 * figures['delay_mean_s']:.3f}",
+                f"delay_spread_ps = {1e12 * figures['delay_spread_s']:.3f}",
             ]
     except RecordError as error:
         print(f"records_measure: {error}", file=sys.stderr)

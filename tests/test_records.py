@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "records"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from records_measure import (RecordError, read_record, response_figures, shelf_figures, step_figures,  # noqa: E402
+from records_measure import (RecordError, delay_figures, read_record, response_figures, shelf_figures, step_figures,  # noqa: E402
                              worst)
 
 EDGE = 0.5e-9
@@ -151,6 +151,46 @@ def test_never_falls():
         response_figures(*sweep(lambda f: numpy.full_like(f, 8.0)))
 
 
+def one_pole_phase(frequency, pole):
+    # a sign inversion at the output, as a differential pair gives
+    return math.pi - numpy.arctan(frequency / pole)
+
+
+@pytest.mark.parametrize("delay", [50e-12, 20e-12])
+def test_pure_delay(delay):
+    frequency = numpy.logspace(6, 11, 251)
+    figures = delay_figures(frequency, 1.0 - 2 * math.pi * frequency * delay)
+    assert figures["delay_mean_s"] == pytest.approx(delay, rel=1e-3)
+    assert figures["delay_spread_s"] < 1e-3 * delay
+    assert figures["delay_frequency_hz"][0] >= 100e6 and figures["delay_frequency_hz"][-1] <= 6e9
+
+
+def test_one_pole_delay():
+    pole = 8e9
+    frequency = numpy.logspace(6, 11, 501)
+    figures = delay_figures(frequency, one_pole_phase(frequency, pole))
+    inside = figures["delay_frequency_hz"]
+    exact = 1 / (2 * math.pi * pole) / (1 + (inside / pole) ** 2)
+    assert figures["delay_s"] == pytest.approx(exact, rel=0.01)
+    assert figures["delay_spread_s"] == pytest.approx(exact.max() - exact.min(), rel=0.02)
+    # a phase that rises gives a negative delay, not the same figure
+    assert delay_figures(frequency, -one_pole_phase(frequency, pole))["delay_mean_s"] < 0
+
+
+def test_response_with_phase():
+    pole = 8e9
+    frequency, gain_db = sweep(lambda f: 8 / numpy.sqrt(1 + (f / pole) ** 2))
+    figures = response_figures(frequency, gain_db, one_pole_phase(frequency, pole))
+    assert figures["bandwidth_hz"] == pytest.approx(math.sqrt(pole ** 2 + 2 * (1e9) ** 2), rel=0.005)
+    assert figures["delay_mean_s"] > 0
+
+
+def test_delay_band_not_spanned():
+    frequency = numpy.logspace(8.5, 11, 100)
+    with pytest.raises(RecordError, match="does not span"):
+        delay_figures(frequency, -frequency * 1e-10)
+
+
 def test_sweep_short_of_1ghz():
     frequency = numpy.logspace(6, 8.9, 100)
     with pytest.raises(RecordError, match="does not span 1 GHz"):
@@ -187,11 +227,15 @@ def test_garbled_files():
         read_record(CASES / "response_not_a_number.dat", ("frequency", "gain_db"))
 
 
+def measure(folder, mode):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder)}
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "records_measure.py"), mode],
+                          capture_output=True, text=True, env=environment)
+
+
 def test_post_script_without_record(tmp_path):
-    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
-    for bench in ("step", "response"):
-        result = subprocess.run([sys.executable, str(ROOT / "scripts" / "records_measure.py"), bench],
-                                capture_output=True, text=True, env=environment)
+    for bench in ("step", "short_step", "response"):
+        result = measure(tmp_path, bench)
         assert result.returncode != 0
         assert " = " not in result.stdout
 
@@ -200,14 +244,47 @@ def test_post_script_prints_figures(tmp_path):
     time, source, output = step_record(one_pole(20e-12))
     write_record(tmp_path / "step.dat", ("time", "source", "output"), (time, source, output))
     write_record(tmp_path / "shelf.dat", ("time", "source", "output"), shelf_record())
-    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "records_measure.py"), "step"],
-                            capture_output=True, text=True, env=environment)
+    result = measure(tmp_path, "step")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["rise_ps"]) == pytest.approx(20 * math.log(9), rel=0.01)
     assert float(figures["overshoot_pct"]) == 0
     assert float(figures["lf_gain"]) == pytest.approx(7.86, rel=1e-4)
+
+
+@pytest.mark.parametrize("gain", [8.0, -8.0])
+def test_short_step_known_answer(tmp_path, gain):
+    zeta = 0.5
+    natural = 2 * math.pi * 5e9
+    write_record(tmp_path / "step.dat", ("time", "source", "output"),
+                 step_record(second_order(zeta, natural), base=0.01, gain=gain))
+    result = measure(tmp_path, "short_step")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert "lf_gain" not in figures
+    assert figures["step_gain"] == pytest.approx(gain, rel=1e-3)
+    assert figures["final_mv"] == pytest.approx(1e3 * gain * SOURCE, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.05)
+    # 10% to 90% of the second-order step, found on a fine grid
+    fine = numpy.linspace(0, 200e-12, 2_000_001)
+    response = second_order(zeta, natural)(fine)
+    rise = fine[numpy.argmax(response >= 0.9)] - fine[numpy.argmax(response >= 0.1)]
+    assert figures["rise_ps"] == pytest.approx(1e12 * rise, abs=0.5)
+
+
+def test_short_step_garbled_record(tmp_path):
+    (tmp_path / "step.dat").write_text((CASES / "step_garbled.dat").read_text())
+    result = measure(tmp_path, "short_step")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "line 4" in result.stderr
+
+
+def test_record_step_still_needs_its_shelf(tmp_path):
+    write_record(tmp_path / "step.dat", ("time", "source", "output"), step_record(one_pole(20e-12)))
+    result = measure(tmp_path, "step")
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 
 # thermal tail
@@ -239,8 +316,9 @@ def make_run(run, corners):
     for corner, (header, has_record) in corners.items():
         for bench, row, names, columns in (
             ("step", "step_overshoot", ("time", "source", "output"), step_record(second_order(0.5, 3e10))),
-            ("response", "response_bandwidth", ("frequency", "gain_db"),
-             sweep(lambda f: 8 / numpy.sqrt(1 + (f / 8e9) ** 2))),
+            ("response", "response_bandwidth", ("frequency", "gain_db", "phase"),
+             (*sweep(lambda f: 8 / numpy.sqrt(1 + (f / 8e9) ** 2)),
+              one_pole_phase(numpy.logspace(6, 11, 251), 8e9))),
         ):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
@@ -279,6 +357,11 @@ def test_plot_records(tmp_path):
     assert float(step[0]["overshoot_pct"]) == pytest.approx(16.3, abs=0.1)
     response = record_lines(tmp_path / "doc" / "records" / "frequency_response.csv")
     assert float(response[1]["bandwidth_ghz"]) == pytest.approx(math.sqrt(66), rel=0.005)
+    # one pole at 8 GHz: 19.9 ps at 100 MHz, 13.1 ps at 5.75 GHz, the sweep's last point under 6 GHz
+    edge = 10 ** 9.76
+    expected = 1e12 / (2 * math.pi * 8e9) * (1 / (1 + (0.1 / 8) ** 2) - 1 / (1 + (edge / 8e9) ** 2))
+    assert float(response[1]["delay_spread_ps"]) == pytest.approx(expected, rel=0.02)
+    assert (tmp_path / "doc" / "group_delay.png").stat().st_size < 80_000
     text = (tmp_path / "doc" / "records" / "step_response.csv").read_text()
     assert "Generated by scripts/plot_records.py" in text and "extracted layout" in text
     shelf = record_lines(tmp_path / "doc" / "records" / "shelf.csv")

@@ -6,7 +6,7 @@ import sys
 import numpy
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "settle.py"
-EDGE = 20e-9
+EDGE = 3e-9
 STEP = 5e-12
 
 
@@ -72,6 +72,6 @@ def test_garbled_file(tmp_path):
 
 
 def test_short_record(tmp_path):
-    path = write_record(tmp_path / "short.dat", lambda t: numpy.full_like(t, 8.0), stop=40e-9)
+    path = write_record(tmp_path / "short.dat", lambda t: numpy.full_like(t, 8.0), stop=25e-9)
     result = run(path)
     assert result.returncode != 0 and "settle_ns" not in result.stdout

@@ -11,10 +11,11 @@ set num_threads=1
 save outp outn
 ac dec 50 1e6 100e9
 let gain_db = db(v(outp) - v(outn))
+let phase = cph(v(outp) - v(outn))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata response.dat gain_db
+wrdata response.dat gain_db phase
 .endc
 
 .end

@@ -1,0 +1,31 @@
+fixgain stability: lowest real part of the differential input impedance, 10 MHz to 60 GHz
+
+.option num_threads=1 reltol=1e-4
+.include fixture.inc
+.include hints_enabled.inc
+ven en_src 0 {vdd}
+vdiff drive 0 dc 0 ac 1
+
+.control
+set num_threads=1
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 0 0
+
+* 200 points a decade find a dip a few percent wide
+ac dec 200 10e6 60e9
+
+* impedance at the pins, current into INP through the source resistor
+let current = (v(sp) - v(inp)) / @rsp[resistance]
+let zin = (v(inp) - v(inn)) / current
+let zin_re = real(zin)
+
+* lowest real part and its frequency
+* Points that tie for the lowest give their mean frequency.
+let zin_re_min_ohm = vecmin(zin_re)
+let lowest = zin_re le zin_re_min_ohm
+let zin_re_min_ghz = mean(lowest * real(frequency)) / mean(lowest) / 1e9
+echo "zin_re_min_ohm = $&zin_re_min_ohm"
+echo "zin_re_min_ghz = $&zin_re_min_ghz"
+.endc
+
+.end
