@@ -2,8 +2,8 @@
 
 .subckt clamp VCC OUTP OUTN ENR
 
-* 4 mV between the outputs in power-down, stage-1 VCE 1.25 V with 200 mV in
-* gate at VCC while enabled: off, 0.2 pA
+* stage-1 VCE 1.24 V with 200 mV in, 1.53 V without the clamp (ff_hot)
+* gate at VCC while enabled: off
 xmclamp OUTP ENR OUTN VCC sg13_hv_pmos w=1u l=0.45u
 
 .ends clamp

@@ -414,3 +414,9 @@ covers ``xbias`` too. The failing deck, run by hand with the renamed hints,
 converged (tail current 4.30 mA) where it had failed before. The records run
 was not repeated after the fix, so the model curves of the datasheet are from
 the run before the cut.
+
+The same change first stopped the model and model_hd3 benches with "the
+netlist has no subcircuit gain_stage_first": the sign-off writes into a
+command bench's netlist only the cells that the bench lists. Fix: the first
+stage is a cell of its own in the configuration, and the model benches and
+the model record list it.
