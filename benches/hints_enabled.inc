@@ -1,6 +1,11 @@
 * operating-point hints for benches that start enabled
 * mismatch samples at ff_hot fail without them; from power-down they mislead the solver
 * ENB held low: unheld, the first iterations head for power-down
+* The array-end dummies (VBE = 0, self-heating on) leave NaN after the first
+* iteration, so the solve rests on gmin stepping, which in some netlist
+* orderings stalls near 2e-11 S. Junction gmin of 1e-9 S ends the stepping
+* above that and costs 0.8 uA of supply current.
+.option gmin=1e-9
 .nodeset v(iref)=0.85
 .nodeset v(xdut.m1p)={vdd-1.6} v(xdut.m1n)={vdd-1.6}
 .nodeset v(xdut.m2p)={vdd-1.6} v(xdut.m2n)={vdd-1.6}

@@ -420,3 +420,42 @@ netlist has no subcircuit gain_stage_first": the sign-off writes into a
 command bench's netlist only the cells that the bench lists. Fix: the first
 stage is a cell of its own in the configuration, and the model benches and
 the model record list it.
+
+Gmin stepping that stalls on the dummies
+----------------------------------------
+
+CI on a clean clone failed the tran bench at ss, 3.6 V, 85 C: no operating
+point, after dynamic gmin stepping, true gmin stepping and source stepping
+had each failed, so the vce_max row had no value. The same commit had passed
+here. We reran the deck that CI's sign-off wrote, with its own extraction,
+and it failed the same way. In 56 copies of that deck at temperatures a few
+hundredths of a degree apart it failed once.
+
+- With ``set ngdebug`` the log shows NaN at the input node after the first
+  iteration. Dynamic gmin stepping then fails at its first step (1e-3 S on
+  every node) in every deck we traced, the mismatch samples of the ac bench
+  included, so these decks rest on true gmin stepping, which lowers the
+  junction gmin of every device.
+- In the failing copy, true gmin stepping came down to 9e-12 S and then
+  stalled between 1e-11 and 2e-11 S until its step size ran out.
+- The NaN comes from the 36 array-end dummies. With them deleted from a copy
+  of a mismatch deck, the plain Newton solve converged with no NaN and no
+  gmin stepping. One kit npn13G2 with self-heating, alone between two
+  sources, also needs gmin stepping. With ``selft=0`` it converges directly.
+  The extracted netlist cannot carry ``selft=0``, and the dummies stay as
+  drawn because the plan puts them at the array ends.
+- Options that only change the path (``rshunt`` from 1e8 to 1e12 ohm,
+  ``itl1`` and ``itl2`` up to 500, ``gminfactor`` 3 and 30, ``noopiter``,
+  KLU) did not make dynamic gmin stepping succeed in the mismatch deck. The
+  transient operating point, tried as the last resort with a 2 us run and a
+  200 ns supply ramp, "finished successfully" with the macro drawing
+  -0.16 mA, so it stays off.
+
+Fix: the enabled hints set ``.option gmin=1e-9``, so true gmin stepping
+stops at 1e-9 S, well above the stall. The failing deck converged, with
+0.9 uA more supply current (13.408 against 13.407 mA) and the first tail
+within 1 uV. Forty copies at temperatures between 84.0 and 86.0 C converged
+with 1e-9 S and with 1e-10 S. They also converged with the default gmin, so
+they show that the option breaks nothing, not a lower failure rate. The power-down decks keep the default
+gmin, because 1e-9 S across every reverse-biased junction would be a visible
+part of their 8 uA.
