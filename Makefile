@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all typical corners crossings layout model straps feeds picture records test unit signoff pending readme datasheet clean
+.PHONY: all typical corners crossings layout lef model straps feeds picture records test unit signoff pending readme datasheet clean
 
 all: typical
 
@@ -56,6 +56,10 @@ layout:
 	TMPDIR=$$scratch klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain.gds -rd record=build/gds/fixgain_straps.json; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
+# the LEF abstract of the drawn macro, committed; tests/test_lef.py fails if it is stale
+lef: layout
+	$(PYTHON_EXE) scripts/write_lef.py build/gds/fixgain.gds lef/fixgain.lef
+
 # the Verilog-A model, for ngspice through OSDI
 model: build/model/fixgain.osdi
 
@@ -90,12 +94,14 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# results table of the last whole run into README.md
+# results table of the last whole run, and the ports table of the LEF abstract, into README.md
 readme:
+	$(PYTHON) scripts/results_table.py --ports lef/fixgain.lef README.md
 	$(PYTHON) scripts/results_table.py build/signoff/fixgain signoff/fixgain.toml README.md
 
-# electrical characteristics of the last whole run into the datasheet
+# electrical characteristics of the last whole run, and the layout of the LEF abstract, into the datasheet
 datasheet:
+	$(PYTHON) scripts/datasheet_table.py --layout lef/fixgain.lef doc/datasheet.rst
 	$(PYTHON) scripts/datasheet_table.py build/signoff/fixgain fixgain doc/datasheet.rst
 
 clean:

@@ -406,9 +406,77 @@ the straps, which the extraction leaves out. doc/model.rst describes it.
 Layout
 ------
 
-The macro is 528.04 um by 76.41 um (40348 um2). Inputs are on the left edge
-and outputs on the right edge. VCC sits on a bus along the bottom edge and
-VSS on a bus under the tails, both at the middle stage, and IREF and EN at
-the lower left. doc/layout.rst describes the drawing and lists every pin.
+.. layout:begin
+
+The tile is 528.04 um by 76.41 um (40348 um2), with its origin at the lower left corner. It may be flipped about either axis, but not turned. These figures and the pin table are those of the LEF abstract ``lef/fixgain.lef``, written here by scripts/datasheet_table.py (``make datasheet``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+     - Layer
+     - Edge
+     - Along the edge (um)
+   * - VCC
+     - INOUT
+     - POWER
+     - TopMetal1
+     - bottom, 0.3 um inside
+     - x 170.6 to 173.6
+   * - VSS
+     - INOUT
+     - GROUND
+     - TopMetal2
+     - bottom, 4.3 um inside
+     - x 270.79 to 273.79
+   * - INP
+     - INPUT
+     - ANALOG
+     - Metal5
+     - left
+     - y 50.415 to 53.415
+   * - INN
+     - INPUT
+     - ANALOG
+     - Metal5
+     - left
+     - y 40.495 to 43.495
+   * - OUTP
+     - OUTPUT
+     - ANALOG
+     - Metal5
+     - right
+     - y 50.415 to 53.415
+   * - OUTN
+     - OUTPUT
+     - ANALOG
+     - Metal5
+     - right
+     - y 40.495 to 43.495
+   * - IREF
+     - INPUT
+     - ANALOG
+     - Metal3
+     - left, 6.78 um inside
+     - y 13.8 to 15.8
+   * - EN
+     - INPUT
+     - SIGNAL
+     - Metal3
+     - left
+     - y 5.92 to 7.12
+
+VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 170.6 to 173.6 um, and no other TopMetal1 of the tile lies between it and that edge, so a TopMetal1 strap from the bottom reaches it. VSS lies 4.3 um inside the bottom edge on TopMetal2, at x 270.79 to 273.79 um, and no other TopMetal2 of the tile lies between it and that edge, so a TopMetal2 strap from the bottom reaches it.
+
+.. layout:end
+
+Inputs are on the left edge and outputs on the right edge. VCC runs on a bus
+along the bottom edge and VSS on a bus under the tails. Each is fed at its
+pin at the middle stage, so that the outer stages see equal drops, and the
+rest of each bus is obstruction in the abstract. The abstract obstructs only
+the tile's own metal, so a router may pass wires through the gaps over the
+stages. The layout document describes the drawing.
 
 .. image:: layout.png

@@ -1,4 +1,4 @@
-"""Write the datasheet's electrical characteristics from a whole sign-off run."""
+"""Write the datasheet's electrical characteristics from a whole sign-off run, and its layout from the LEF abstract."""
 
 import csv
 import json
@@ -7,8 +7,12 @@ import pathlib
 import re
 import sys
 
+import lef_pins
+
 BEGIN = ".. electrical:begin"
 END = ".. electrical:end"
+LAYOUT_BEGIN = ".. layout:begin"
+LAYOUT_END = ".. layout:end"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # label, conditions, (row for minimum, row for typical, row for maximum), unit, source
@@ -199,23 +203,83 @@ def table_text(run, config_name):
     return heading + "\n\n" + "\n".join(table) + "\n"
 
 
+def listing(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def supply_text(macro, pin):
+    """Where a supply pin meets the tile's edge, and so where its neighbours abut it."""
+    sides, inset = lef_pins.reach(macro, pin)
+    names = [side for side, _, _ in sides]
+    layer = listing(pin.layers)
+    place = lef_pins.span_text(macro, pin)
+    if inset >= lef_pins.NEAR:
+        side = names[0]
+        text = f"{pin.name} lies {lef_pins.number(inset)} um inside the {side} edge on {layer}, at {place} um"
+        if lef_pins.clear(macro, pin, side):
+            return text + f", and no other {layer} of the tile lies between it and that edge, so a {layer} strap from the {side} reaches it."
+        return text + f", behind other {layer} of the tile, so it is reached through the layer above."
+    text = f"{pin.name} reaches the {listing(names)} {'edge' if len(names) == 1 else 'edges'} on {layer}, at {place} um"
+    if {"left", "right"} <= set(names):
+        return text + f", so tiles set side by side join their {pin.name} where they abut."
+    if {"bottom", "top"} <= set(names):
+        return text + f", so tiles stacked one above the other join their {pin.name} where they abut."
+    return text + f", where a neighbour's {pin.name} rail abuts it."
+
+
+def layout_text(lef):
+    """The tile's size, its pins and where its supplies abut, from the LEF abstract."""
+    macro = lef_pins.read(lef)
+    turns = "R90" in macro.symmetry
+    flips = [axis for axis in ("X", "Y") if axis in macro.symmetry]
+    if flips:
+        placing = f"It may be flipped about {'either axis' if len(flips) == 2 else 'its ' + flips[0] + ' axis'}"
+        placing += ", and turned by 90 degrees." if turns else ", but not turned."
+    else:
+        placing = "It may be placed only as drawn, neither flipped nor turned."
+    heading = (f"The tile is {lef_pins.number(macro.width)} um by {lef_pins.number(macro.height)} um "
+               f"({macro.width * macro.height:.0f} um2), with its origin at the lower left corner. {placing} "
+               f"These figures and the pin table are those of the LEF abstract ``{lef}``, written here by "
+               f"scripts/datasheet_table.py (``make datasheet``).")
+    table = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Pin", "     - Direction", "     - Use", "     - Layer", "     - Edge", "     - Along the edge (um)"]
+    for pin in macro.pins:
+        table += [f"   * - {pin.name}", f"     - {pin.direction}", f"     - {pin.use}", f"     - {listing(pin.layers)}",
+                  f"     - {lef_pins.edge_text(macro, pin)}", f"     - {lef_pins.span_text(macro, pin)}"]
+    supplies = [supply_text(macro, pin) for pin in macro.pins if pin.use in ("POWER", "GROUND")]
+    if not supplies:
+        raise DataError(f"{lef} has no POWER or GROUND pin")
+    return heading + "\n\n" + "\n".join(table) + "\n\n" + " ".join(supplies) + "\n"
+
+
+def replace_block(path, begin, end, block):
+    text = pathlib.Path(path).read_text()
+    if begin not in text or end not in text:
+        raise DataError(f"{path} has no {begin} and {end} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    pathlib.Path(path).write_text(f"{head}{begin}\n\n{block}\n{end}{tail}")
+
+
 def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "--layout":
+        lef, datasheet = arguments[1:]
+        try:
+            replace_block(datasheet, LAYOUT_BEGIN, LAYOUT_END, layout_text(lef))
+        except (OSError, DataError, lef_pins.LefError) as error:
+            print(f"datasheet_table: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(arguments) != 3:
-        print("usage: datasheet_table.py RUN_FOLDER CONFIG_NAME DATASHEET", file=sys.stderr)
+        print("usage: datasheet_table.py RUN_FOLDER CONFIG_NAME DATASHEET\n"
+              "       datasheet_table.py --layout LEF DATASHEET", file=sys.stderr)
         return 2
     run, config_name, datasheet = arguments
     try:
-        text = pathlib.Path(datasheet).read_text()
-        block = table_text(run, config_name)
+        replace_block(datasheet, BEGIN, END, table_text(run, config_name))
     except (OSError, DataError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
-    if BEGIN not in text or END not in text:
-        print(f"datasheet_table: {datasheet} has no table markers", file=sys.stderr)
-        return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    pathlib.Path(datasheet).write_text(f"{head}{BEGIN}\n\n{block}\n{END}{tail}")
     return 0
 
 

@@ -43,14 +43,20 @@ describes the drawing and its checks.
 
 ## Ports
 
-| Port | Direction | Level | Notes |
-|---|---|---|---|
-| VCC | supply | 3.0 to 3.6 V | one supply for the whole macro |
-| VSS | ground | 0 V | substrate tie |
-| INP, INN | input | CM at VCC - 1.8 V | from a 100 ohm differential source |
-| OUTP, OUTN | output | CM near VCC - 2 VBE | each loaded by 200 fF |
-| IREF | input | 200 uA sunk | reference current, at 0.72 to 0.88 V (figure bias_v of the ac bench, extracted macro, three corners at 0 to 85 C) |
-| EN | input | low below 1.0 V, high above 0.7 VCC | high enables; low or open is power-down (84 to 161 kohm pull-down) |
+<!-- ports:begin -->
+Layer and edge are those of the LEF abstract `lef/fixgain.lef`, in a tile of 528.04 um by 76.41 um. This table is written by `scripts/results_table.py` (`make readme`) from that file.
+
+| Port | Direction | Level | Layer | Edge | Along the edge (um) | Notes |
+|---|---|---|---|---|---|---|
+| VCC | supply | 3.0 to 3.6 V | TopMetal1 | bottom, 0.3 um inside | x 170.6 to 173.6 | one supply for the whole macro |
+| VSS | ground | 0 V | TopMetal2 | bottom, 4.3 um inside | x 270.79 to 273.79 | substrate tie |
+| INP | input | CM at VCC - 1.8 V | Metal5 | left | y 50.415 to 53.415 | from a 100 ohm differential source |
+| INN | input | CM at VCC - 1.8 V | Metal5 | left | y 40.495 to 43.495 | from a 100 ohm differential source |
+| OUTP | output | CM near VCC - 2 VBE | Metal5 | right | y 50.415 to 53.415 | each loaded by 200 fF |
+| OUTN | output | CM near VCC - 2 VBE | Metal5 | right | y 40.495 to 43.495 | each loaded by 200 fF |
+| IREF | input | 200 uA sunk | Metal3 | left, 6.78 um inside | y 13.8 to 15.8 | reference current, at 0.72 to 0.88 V (figure bias_v of the ac bench, extracted macro, three corners at 0 to 85 C) |
+| EN | input | low below 1.0 V, high above 0.7 VCC | Metal3 | left | y 5.92 to 7.12 | high enables; low or open is power-down (84 to 161 kohm pull-down) |
+<!-- ports:end -->
 
 ## Results
 
@@ -104,6 +110,7 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict PASS). Ever
 <!-- results:end -->
 
 The drawn macro has a configuration of its own, `signoff/fixgain_layout.toml`.
+It names the LEF abstract too, which its lef check holds to the layout.
 Its last `signoff run`, extracted with wire resistance, read SIGNOFF OPEN: zero
 DRC errors, an LVS match, an area of 40348 um2, the bandwidth row met on the
 RC-extracted netlist with 6.38 GHz at worst (ss, 3.0 V, 85 C), and the planted
@@ -155,6 +162,7 @@ On a fresh machine:
 | Command | What it does |
 |---|---|
 | `make layout` | draws the macro into build/gds/fixgain.gds with KLayout and prints the strap report |
+| `make lef` | writes the committed LEF abstract lef/fixgain.lef from that GDS |
 | `make typical` | the typical corner of every bench on the extracted macro, then the results table |
 | `make model` | compiles model/fixgain.va into build/model/fixgain.osdi |
 | `make test` | the layout, the model, the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
@@ -169,6 +177,8 @@ temperature and device corners, `make straps` checks the strap record of the
 last layout, and `make picture` renders doc/layout.png from the GDS. After a
 whole `make signoff`, `make records`, `make readme` and `make datasheet`
 rewrite the records, this page's results table and the datasheet's table.
+`make readme` and `make datasheet` also write this page's ports table and the
+datasheet's layout section from the committed LEF abstract.
 
 ## Files
 
@@ -178,7 +188,8 @@ rewrite the records, this page's results table and the datasheet's table.
 | layout/ | the KLayout script of the macro, one module a block, the drawing helpers and the strap solve |
 | model/ | the Verilog-A model, its fit and the comparison with the transistors |
 | benches/ | one ngspice deck per figure family, the shared fixture, the settling measurement, the model benches and the record benches |
+| lef/ | the LEF abstract of the macro, written from the GDS by `make lef` |
 | signoff/ | the locked limits, the two configurations (transistor rows, and the drawn macro) and the pending list |
 | tests/ | unit tests of the project's own measurements and the model's fit, the strap test, and planted faults |
 | doc/ | datasheet, model, layout, design review, design failures, crossings, strap budget, the plots and their record summaries |
-| scripts/ | the results-table and datasheet-table writers, the crossings and records configuration writers, the record plots, the layout picture |
+| scripts/ | the LEF abstract's writer and reader, the results-table and datasheet-table writers, the crossings and records configuration writers, the record plots, the layout picture |
