@@ -420,3 +420,25 @@ netlist has no subcircuit gain_stage_first": the sign-off writes into a
 command bench's netlist only the cells that the bench lists. Fix: the first
 stage is a cell of its own in the configuration, and the model benches and
 the model record list it.
+
+Output ports drawn in a child cell
+----------------------------------
+
+A first listing of the top cell's own Metal5 shapes under each port label
+found none under OUTP and OUTN. Their labels are in the top cell, but the
+metal under them is the third stage's output track, drawn in that stage's
+cell. Fix: the abstract writer looks for the metal under a label through the
+whole hierarchy, in the top cell's coordinates.
+
+VCC pin over the whole bus
+--------------------------
+
+The first abstract took each pin from the whole drawn shape under its label.
+VCC then spanned the full 528 um of its TopMetal1 bus and touched the left and
+right edges, so a router could feed it at either end, while the strap solve
+feeds it at the middle stage so that the outer stages see equal drops. The
+bus is about 3.7 ohm from end to end at the kit's 0.021 ohm a square. Fix: a
+pin is the metal under its label narrowed to the layout's pin shape there, a
+3 um piece of the bus at the middle stage for VCC. VSS, the inputs, the
+outputs and IREF are narrowed the same way, EN's pin shape covers its metal,
+and the rest of each wire is obstruction.

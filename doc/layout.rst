@@ -40,6 +40,25 @@ IREF    Metal3     riser between the bias block and the first stage
 EN      Metal3     left edge, beside the bias block
 ======  =========  ==============================================
 
+Abstract
+--------
+
+``make lef`` runs ``scripts/write_lef.py`` after ``make layout`` and writes
+the LEF abstract ``lef/fixgain.lef`` from the drawn GDS. Each pin is the drawn
+metal under its label, narrowed to the pin shape that the layout draws there.
+VCC and VSS are therefore reached at the middle stage, where the strap solve
+feeds them, and the signal ports at their labels. All other metal on Metal1
+to TopMetal2, fill included, is obstruction. The macro is CLASS BLOCK and may
+be flipped about either axis but not turned, since the tracks follow the
+layers' preferred directions.
+
+The abstract is committed. ``tests/test_lef.py`` writes it again from the GDS
+of the same build and fails if the two differ, so every change to the layout,
+fill included, takes ``make lef`` and a commit of the new abstract. The
+sign-off's lef check (``signoff run signoff/fixgain_layout.toml --only lef``)
+holds the abstract to the layout: its size, each pin on its own net's metal,
+and all metal under a pin or an obstruction.
+
 Gain stage
 ----------
 
