@@ -456,9 +456,10 @@ stops at 1e-9 S, well above the stall. The failing deck converged, with
 0.9 uA more supply current (13.408 against 13.407 mA) and the first tail
 within 1 uV. Forty copies at temperatures between 84.0 and 86.0 C converged
 with 1e-9 S and with 1e-10 S. They also converged with the default gmin, so
-they show that the option breaks nothing, not a lower failure rate. The power-down decks keep the default
-gmin, because 1e-9 S across every reverse-biased junction would be a visible
-part of their 8 uA.
+they show that the option breaks nothing, not a lower failure rate. The
+power-down decks keep the default gmin, because 1e-9 S across every
+reverse-biased junction would be a visible part of their 8 uA.
+
 Output ports drawn in a child cell
 ----------------------------------
 
