@@ -23,7 +23,7 @@ PORT_NOTES = {
     "IREF": ("200 uA sunk", "reference current, at 0.72 to 0.88 V (figure bias_v of the ac bench, extracted "
              "macro, three corners at 0 to 85 C)"),
     "EN": ("low below 1.0 V, high above 0.7 VCC",
-           "high enables; low or open is power-down (84 to 161 kohm pull-down)"),
+           "high enables; low or open is power-down (an NMOS pull-down holds an open EN low)"),
 }
 
 
