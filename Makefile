@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all typical corners crossings layout model straps feeds picture records test unit signoff pending readme datasheet clean
+.PHONY: all typical corners crossings layout wiring model straps feeds picture records test unit signoff pending readme datasheet clean
 
 all: typical
 
@@ -46,15 +46,29 @@ records: layout model
 	$(PYTHON) scripts/plot_model_records.py build/records/run build/signoff/fixgain/spec/values.csv doc || status=$$?; \
 	exit $$status
 
-# the drawn macro and its strap record
+# the drawn macro, its strap record and its inner nets, then the filled macro
 # The kit's PCell library writes its preprocessed modules into TMPDIR under
 # fixed names, so two builds at once (the planted faults) each get their own.
 layout:
 	@mkdir -p build/gds
 	@scratch=$$(mktemp -d); \
-	echo "klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain.gds -rd record=build/gds/fixgain_straps.json"; \
-	TMPDIR=$$scratch klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain.gds -rd record=build/gds/fixgain_straps.json; \
+	echo "klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain_drawn.gds -rd record=build/gds/fixgain_straps.json -rd nets=build/gds/fixgain_nets.json"; \
+	TMPDIR=$$scratch klayout -zz -r layout/fixgain.py -rd gds=build/gds/fixgain_drawn.gds -rd record=build/gds/fixgain_straps.json -rd nets=build/gds/fixgain_nets.json; \
 	status=$$?; rm -rf $$scratch; exit $$status
+	klayout -zz -r layout/fill.py -rd drawn=build/gds/fixgain_drawn.gds -rd nets=build/gds/fixgain_nets.json -rd gds=build/gds/fixgain.gds
+
+# inner nets' wiring capacitance in the RC extraction, without and with the
+# fill, and with the metal fill extracted as floating metal
+wiring: layout
+	$(PYTHON) scripts/wiring_configs.py
+	signoff extract build/wiring/fixgain_drawn.toml fixgain
+	cp build/extracted/fixgain.spice build/wiring/drawn.spice
+	signoff extract build/wiring/fixgain_fill_metal.toml fixgain
+	cp build/extracted/fixgain.spice build/wiring/fill_metal.spice
+	signoff extract signoff/fixgain_layout.toml fixgain
+	cp build/extracted/fixgain.spice build/wiring/filled.spice
+	$(PYTHON) scripts/net_capacitance.py drawn build/wiring/drawn.spice filled build/wiring/filled.spice \
+	  "fill as metal" build/wiring/fill_metal.spice | tee build/wiring/table.md
 
 # the Verilog-A model, for ngspice through OSDI
 model: build/model/fixgain.osdi

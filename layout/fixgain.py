@@ -19,6 +19,15 @@ import tail
 
 STAGES = ("s1", "s2", "s3")
 
+# each stage's output pair as the schematic names it
+OUTPUTS = {"s1": ("M1P", "M1N"), "s2": ("M2P", "M2N"), "s3": ("OUTP", "OUTN")}
+
+# The stage outputs set the bandwidth and keep the fill's whole margin; the
+# middle nodes sit at one diode's impedance and the tails carry common mode
+# alone, so they keep half of it.
+OUTPUT_SHARE = 1.0
+NODE_SHARE = 0.5
+
 # neutralisation plate width a stage, at gain_stage.CAP_Y
 CAP_X = {
     # 30 fF, about the pair's Cbc and track coupling; from 34 fF the real
@@ -204,19 +213,35 @@ def draw(layout, network):
 
     height = max(stage.height for stage in stages)
     kit.box(top, "prBoundary", 0, 0, right, height)
-    return top, right, height
+    return top, right, height, inner_nets(pins)
+
+
+def inner_nets(pins):
+    """One shape of each inner net, by its name in the extracted netlist, and
+    its share of the fill's keep-out margin."""
+    nets = {}
+    for name in STAGES:
+        for net, pin in zip(OUTPUTS[name], ("OUTP", "OUTN")):
+            nets[net] = pins[name][pin][0] + (OUTPUT_SHARE,)
+        for node in ("midp", "midn", "tail"):
+            nets[f"x{name}_{node}"] = pins[name][node.upper()][0] + (NODE_SHARE,)
+    return {net: [metal, [shape.left, shape.bottom, shape.right, shape.top], share]
+            for net, (metal, shape, share) in nets.items()}
 
 
 if __name__ == "__main__":
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     network = straps.Network()
-    top, width, height = draw(layout, network)
-    gds_path = globals().get("gds", "build/gds/fixgain.gds")
+    top, width, height, inner = draw(layout, network)
+    gds_path = globals().get("gds", "build/gds/fixgain_drawn.gds")
     record_path = globals().get("record", "build/gds/fixgain_straps.json")
+    nets_path = globals().get("nets", "build/gds/fixgain_nets.json")
     layout.write(gds_path)
     with open(record_path, "w") as handle:
         json.dump(network.record(STAGES), handle)
+    with open(nets_path, "w") as handle:
+        json.dump(inner, handle, indent=1)
     figures = {name: straps.stage_report(network, name) for name in STAGES}
     lines, failures = straps.check(figures)
     for report in (straps.check_density(network), straps.check_lines(network)):

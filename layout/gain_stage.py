@@ -571,6 +571,14 @@ def draw(layout, network, name, cap_x):
     top_low, top_high = RAILS["TopMetal1"]
     pins["VCC"] = [("TopMetal1", pya.DBox(0, centre + RAIL_Y + top_low, width, centre + RAIL_Y + top_high)),
                    ("TopMetal1", pya.DBox(0, centre - RAIL_Y - top_high, width, centre - RAIL_Y - top_low))]
+    # inner nodes, where the fill's keep-out traces them from
+    mid_low, mid_high, mid_metal = TRACKS["mid"]
+    first, last = column_x(origin, 0), column_x(origin, BLOCK - 1)
+    for half in halves:
+        low, high = half.span(mid_low, mid_high)
+        pins["MIDP" if half.first == "p" else "MIDN"] = [(mid_metal, pya.DBox(first, low, last, high))]
+    pins["TAIL"] = [("Metal1", pya.DBox(first_gap, centre - TAIL_BUS, last_gap, centre + TAIL_BUS))]
+
     straps = [(gap_x(origin, gap), f"{name}.tail.top.{gap}") for gap in TAIL_GAPS]
     pins.update(tail.draw(cell, network, name, centre_x(origin), straps, centre, width, height))
     kit.box(cell, "prBoundary", 0, 0, width, height)
