@@ -420,3 +420,64 @@ netlist has no subcircuit gain_stage_first": the sign-off writes into a
 command bench's netlist only the cells that the bench lists. Fix: the first
 stage is a cell of its own in the configuration, and the model benches and
 the model record list it.
+
+Kit filler that added nothing
+-----------------------------
+
+The kit's filler script, run in batch on the unfilled macro, printed its
+Metal1 to Metal5 steps and wrote a GDS without a single shape on the filler
+datatype. Its three macros fill the holes of the seal ring (``EdgeSeal.holes``,
+layer 39/0) and nothing else, and a macro has no seal ring, so every region
+they fill is empty. Run with PDK set to anything but ihp-sg13g2 (this machine
+sets sky130A), the script stops at its first macro, whose path it builds
+from PDK, and writes no file.
+
+A scratch copy of the macro with a seal-ring frame round its boundary did
+fill, but the kit's fixed patterns left every minimum short. They are metal
+squares of 1 um and of 3.5 to 4 um, 1.5 to 2 um apart, Activ squares of
+3.4 um, 1.6 um apart, and GatPoly strips of 5 um by 1.4 um.
+
+=========  ===========  ==================  =======
+Layer      Drawn alone  Kit filler, framed  Minimum
+=========  ===========  ==================  =======
+Activ      22.1%        32.9%               35%
+GatPoly    4.4%         11.0%               15%
+Metal1     9.8%         23.0%               35%
+Metal2     19.8%        33.2%               35%
+Metal3     9.8%         22.1%               35%
+Metal4     9.7%         22.0%               35%
+Metal5     14.9%        25.6%               35%
+=========  ===========  ==================  =======
+
+The figures are the kit's density deck on the drawn macro and the share of
+the boundary's area on the framed copy. The batch run takes the patterns'
+defaults, since only its window asks for other distances. Fix:
+``layout/fill.py`` draws the fill itself at the limits of the kit's filler
+rules (Layout, Fill).
+
+Activ fill over the bleed resistor
+----------------------------------
+
+The first fill passed DRC, but LVS found no rhigh in the layout. The rhigh
+PCell draws its body on PolyRes (128/0) and GatPoly only at its heads, and
+the Activ:filler rules keep the filler 1.1 um from GatPoly, not from PolyRes,
+so Activ fill lay over the resistor body, and Magic no longer read it as a
+resistor. The kit's own Activ and GatPoly filler fills both layers in one
+region, which also keeps out of GatPoly:filler's keep-out (1.1 um from pSD,
+nSD:block and SalBlock, which cover the resistor). Fix: Activ:filler takes
+the same region.
+
+Keep-out markers that broke the extraction
+------------------------------------------
+
+The keep-outs were first drawn on the kit's nofill datatypes (x/23), as its
+NoFillerStack PCell draws them. LVS then found no npn13G2 and no rhigh, and
+261 MOS devices where the schematic merges to 9. Once Activ:nofill was left
+out, LVS passed, but the wiring capacitance
+of the extraction fell from 2291 fF to 808 fF, an inner stage output from
+95 fF to 28 fF. Magic reads each nofill datatype as an obstruction type of
+its layer's plane: on the active plane it overwrites the devices under it,
+and on the poly and metal planes it shields the nets from the substrate while
+holding no capacitance itself. Fix: the keep-out is drawn on NoMetFiller
+(160/0), which Magic reads on its comment plane and the kit's Metal and
+TopMetal filler honour. No marker is drawn for Activ and GatPoly.

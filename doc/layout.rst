@@ -5,9 +5,13 @@ The whole macro is one KLayout Python script, ``layout/fixgain.py``, which
 places the kit's PCells and draws the wiring as straight shapes. It imports
 one module for each block (``layout/gain_stage.py``, ``layout/tail.py`` and
 ``layout/bias.py`` and ``layout/clamp.py``), the drawing helpers of ``layout/kit.py`` and the strap
-solve of ``layout/straps.py``. ``make layout`` writes ``build/gds/fixgain.gds``
-and the strap record ``build/gds/fixgain_straps.json``, and prints the strap,
-density and line reports. Neither file is committed.
+solve of ``layout/straps.py``. ``make layout`` writes the drawn macro
+``build/gds/fixgain_drawn.gds``, the strap record
+``build/gds/fixgain_straps.json`` and one shape of each inner net
+``build/gds/fixgain_nets.json``, and prints the strap, density and line
+reports. It then runs ``layout/fill.py``, which writes the filled macro
+``build/gds/fixgain.gds`` that both configurations sign off. None of these
+files is committed. The picture shows the drawn layers alone.
 
 .. image:: layout.png
 
@@ -302,10 +306,127 @@ OUTN        3.59 ohm    third stage's, top plate
 Halves of 53 fF at both ends of the arrays, an earlier step of this drawing,
 left the far halves 10.3 to 12.1 ohm from their nets' node.
 
+Fill
+----
+
+``layout/fill.py`` fills the drawn macro on the kit's filler datatypes
+(x/22), with square tiles at the limits of the kit's filler rules, and each
+layer only to its minimum global density and one point more. The kit's own
+filler fills nothing in a macro (Design failures, kit filler that added
+nothing).
+
+=======  =========================================  ==================================================
+Layer    Tiles                                      Clear of
+=======  =========================================  ==================================================
+Metal    5, 3, 2, 1.4 and 1 um, 0.42 um apart       its metal by 0.42 um, TRANS by 1 um
+Activ    4.6 to 1 um, 1.2 um apart under GatPoly    Activ by 0.42 um, GatPoly and Cont by 1.1 um,
+         tiles and 0.42 um apart alone              NWell and nBuLay by 1 um, TRANS by 1 um, and
+                                                    GatPoly:filler's keep-out
+GatPoly  over each Activ tile that allows it, 0.2   Activ, GatPoly, Cont, pSD, nSD:block, SalBlock,
+         um beyond it on every side, 0.8 um apart   NWell, nBuLay and TRANS by 1.1 um
+=======  =========================================  ==================================================
+
+Every tile also keeps out of the tile edge by its distance to drawn shapes,
+and 3 um from each neutralisation capacitor's MIM. TopMetal1 and TopMetal2
+meet their densities as drawn (31.3% and 26.3% against 25%) and get no fill.
+
+The script traces each inner net from one of its shapes, which
+``layout/fixgain.py`` writes, through the drawn metal and cuts of a flat copy.
+Each layer then takes the widest keep-out round those nets, in steps of
+0.5 um up to 20 um, at which its density still reaches the minimum and one
+point. The stage outputs (M1P, M1N, M2P, M2N, OUTP and OUTN) keep the whole
+margin. The middle nodes, at one diode's impedance, and the tails, which
+carry common mode alone, keep half of it. A layer keeps the margin from the
+inner nets on its own level and on the two levels above and below it, Activ
+and GatPoly counting as the level under Metal1. The union of the metal
+layers' keep-outs is drawn on NoMetFiller (160/0), so a later run of the
+kit's filler adds no metal nearer the inner nets than this fill. The kit's
+nofill datatypes (x/23) are not used, since Magic reads them as obstructions
+(Design failures, keep-out markers that broke the extraction).
+
+=======  ==========  ==========  ===============  ======================
+Layer    Drawn       Filled      Kit limits       Margin, stage outputs
+=======  ==========  ==========  ===============  ======================
+Activ    22.1%       36.1%       35% to 55%       10 um
+GatPoly  4.4%        20.9%       at least 15%     10 um
+Metal1   9.8%        36.2%       35% to 60%       6.5 um
+Metal2   19.8%       36.9%       35% to 60%       16 um
+Metal3   9.8%        36.1%       35% to 60%       1 um
+Metal4   9.7%        36.3%       35% to 60%       1.5 um
+Metal5   14.9%       36.4%       35% to 60%       8.5 um
+=======  ==========  ==========  ===============  ======================
+
+The drawn column is the kit's density deck on ``build/gds/fixgain_drawn.gds``
+and the filled column is what ``make layout`` prints, which the deck reads
+the same on the filled macro. Metal3 and Metal4 need about 26 points of
+fill each and lie within two levels of the wide Metal5 input and TopMetal1
+output tracks, so their margins are the narrowest. GatPoly exceeds its minimum because it comes with Activ's tiles.
+``signoff run signoff/fixgain_layout.toml --only drc,lvs`` with
+``density = true`` on the macro's cell passes both: no violation in the kit's
+DRC deck, its filler and density rules included, and 346 devices and 8 ports
+matched.
+
+Magic's IHP technology reads the filler datatypes as fill types that carry
+no capacitance of their own but still shield the wires from the substrate,
+so the extracted wiring reads lower with fill than without. To see the fill's
+coupling, ``make wiring`` also extracts a copy of the filled macro with its
+metal fill moved onto the drawn datatypes, where each tile is a floating net.
+
+==============  =======  =======  =============  =============
+Net             Drawn    Filled   Fill as metal  Fill as metal
+                (fF)     (fF)     (fF)           less drawn
+==============  =======  =======  =============  =============
+M1P             94.68    92.63    97.87          +3.19
+M1N             94.23    92.47    97.53          +3.30
+M2P             95.07    92.30    98.50          +3.43
+M2N             95.36    92.64    99.53          +4.18
+OUTP            54.46    53.69    55.79          +1.33
+OUTN            55.56    54.49    57.38          +1.82
+xs1_midp        65.66    65.42    66.32          +0.66
+xs1_midn        62.96    62.79    64.82          +1.86
+xs2_midp        65.66    65.48    66.11          +0.45
+xs2_midn        62.96    62.81    64.26          +1.30
+xs3_midp        65.66    65.48    66.11          +0.45
+xs3_midn        62.96    62.81    64.29          +1.33
+xs1_tail        175.28   172.83   184.98         +9.70
+xs2_tail        175.07   172.63   182.39         +7.32
+xs3_tail        174.77   172.23   181.97         +7.20
+CELL.wiring_fF  2291.05  2032.52  8358.60        +6067.56
+==============  =======  =======  =============  =============
+
+Each figure is the sum of every capacitor on the net's pieces (``NET__*``),
+couplings counted in full, from ``scripts/net_capacitance.py`` on the
+netlists that ``make wiring`` writes: ``signoff extract`` on a copy of the
+layout configuration that names ``build/gds/fixgain_drawn.gds``, on
+``signoff/fixgain_layout.toml`` itself, and on a copy that names the fill as
+metal. The wiring total of the last column holds the tiles' own capacitance
+to the substrate and the supplies. A tile floats, so its coupling adds to a
+net only in series with the tile's capacitance to the rest, and the last
+column bounds the fill's cost from above. The signed-off extraction, the
+filled column, reads the stage outputs 0.8 to 2.8 fF under the drawn macro.
+
+The span of levels a keep-out counts was chosen from four fills, each
+extracted as metal as above. The figures are the stage outputs' and the
+tails' added coupling.
+
+=====================================  ==============  ==============
+Levels each layer keeps clear of       Stage outputs   Tails
+=====================================  ==============  ==============
+own and one each way                   +1.4 to +5.9    +4.4 to +11.2
+own and two each way                   +1.3 to +4.2    +7.2 to +9.7
+every level                            +1.4 to +4.4    +12.8 to +13.1
+every level, margin 1, 1, 0.5, 0.25    +1.5 to +4.5    +9.7 to +10.0
+=====================================  ==============  ==============
+
+With one level each way, Metal3 fill under the Metal5 input tracks and
+Metal4 fill over the tails' Metal2 drain strips held most of the coupling. Counting more levels narrows the margins of Metal3 and Metal4,
+whose fill then sits beside the nets on their own levels.
+
 Checks
 ------
 
-The last whole ``make signoff`` on this layout read SIGNOFF PASS for both
+The last whole ``make signoff`` on the drawn macro, before the fill, read
+SIGNOFF PASS for both
 configurations, each extracting the macro with its wire resistance. For
 ``signoff/fixgain_layout.toml`` that is zero errors in the kit's DRC deck, its
 recommended rules included, an LVS match, 2145 wiring resistors and 2291 fF of

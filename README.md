@@ -154,7 +154,7 @@ On a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the macro into build/gds/fixgain.gds with KLayout and prints the strap report |
+| `make layout` | draws the macro into build/gds/fixgain_drawn.gds with KLayout, prints the strap report, and fills it into build/gds/fixgain.gds, the layout that is signed off |
 | `make typical` | the typical corner of every bench on the extracted macro, then the results table |
 | `make model` | compiles model/fixgain.va into build/model/fixgain.osdi |
 | `make test` | the layout, the model, the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
@@ -166,7 +166,8 @@ the stability benches were added.
 While designing, `make corners` runs every bench at all three corners,
 `make crossings` runs the shortest benches at the crossings of the supply,
 temperature and device corners, `make straps` checks the strap record of the
-last layout, and `make picture` renders doc/layout.png from the GDS. After a
+last layout, `make wiring` tables the inner nets' wiring capacitance without
+and with the fill, and `make picture` renders doc/layout.png from the GDS. After a
 whole `make signoff`, `make records`, `make readme` and `make datasheet`
 rewrite the records, this page's results table and the datasheet's table.
 
@@ -175,10 +176,10 @@ rewrite the records, this page's results table and the datasheet's table.
 | Folder | Contents |
 |---|---|
 | design/ | the blocks, one SPICE subcircuit a file: gain_stage, bias, clamp, fixgain |
-| layout/ | the KLayout script of the macro, one module a block, the drawing helpers and the strap solve |
+| layout/ | the KLayout script of the macro, one module a block, the drawing helpers, the strap solve and the fill |
 | model/ | the Verilog-A model, its fit and the comparison with the transistors |
 | benches/ | one ngspice deck per figure family, the shared fixture, the settling measurement, the model benches and the record benches |
 | signoff/ | the locked limits, the two configurations (transistor rows, and the drawn macro) and the pending list |
-| tests/ | unit tests of the project's own measurements and the model's fit, the strap test, and planted faults |
+| tests/ | unit tests of the project's own measurements and the model's fit, the strap and fill tests, and planted faults |
 | doc/ | datasheet, model, layout, design review, design failures, crossings, strap budget, the plots and their record summaries |
-| scripts/ | the results-table and datasheet-table writers, the crossings and records configuration writers, the record plots, the layout picture |
+| scripts/ | the results-table and datasheet-table writers, the crossings, records and wiring configuration writers, the record plots, the wiring capacitance table, the layout picture |
