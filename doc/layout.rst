@@ -326,8 +326,8 @@ GatPoly  over each Activ tile that allows it, 0.2   Activ, GatPoly, Cont, pSD, n
          um beyond it on every side, 0.8 um apart   NWell, nBuLay and TRANS by 1.1 um
 =======  =========================================  ==================================================
 
-Every tile also keeps out of the tile edge by its distance to drawn shapes,
-and 3 um from each neutralisation capacitor's MIM. TopMetal1 and TopMetal2
+Every tile also keeps from the macro's edge the distance it keeps from drawn
+shapes, and stays 3 um from each neutralisation capacitor's MIM. TopMetal1 and TopMetal2
 meet their densities as drawn (31.3% and 26.3% against 25%) and get no fill.
 
 The script traces each inner net from one of its shapes, which
@@ -360,15 +360,16 @@ The drawn column is the kit's density deck on ``build/gds/fixgain_drawn.gds``
 and the filled column is what ``make layout`` prints, which the deck reads
 the same on the filled macro. Metal3 and Metal4 need about 26 points of
 fill each and lie within two levels of the wide Metal5 input and TopMetal1
-output tracks, so their margins are the narrowest. GatPoly exceeds its minimum because it comes with Activ's tiles.
+output tracks, so their margins are the narrowest. GatPoly exceeds its
+minimum because it comes with Activ's tiles.
 ``signoff run signoff/fixgain_layout.toml --only drc,lvs`` with
 ``density = true`` on the macro's cell passes both: no violation in the kit's
 DRC deck, its filler and density rules included, and 346 devices and 8 ports
 matched.
 
 Magic's IHP technology reads the filler datatypes as fill types that carry
-no capacitance of their own but still shield the wires from the substrate,
-so the extracted wiring reads lower with fill than without. To see the fill's
+no capacitance of their own, yet the extracted wiring reads lower with fill
+than without, as though the fill only shielded the wires from the substrate. To see the fill's
 coupling, ``make wiring`` also extracts a copy of the filled macro with its
 metal fill moved onto the drawn datatypes, where each tile is a floating net.
 
@@ -404,6 +405,12 @@ to the substrate and the supplies. A tile floats, so its coupling adds to a
 net only in series with the tile's capacitance to the rest, and the last
 column bounds the fill's cost from above. The signed-off extraction, the
 filled column, reads the stage outputs 0.8 to 2.8 fF under the drawn macro.
+
+The ac bench at the ss process, 3.0 V and 85 C reads 6.380 GHz on the drawn
+macro and 6.423 GHz on the filled one, each from ``signoff sim CONFIG ac
+--corner ss_cold --at temp=85``, with the drawn copy of the layout
+configuration and with ``signoff/fixgain_layout.toml``. The fill's gain is the
+extraction's lower capacitance, not the silicon's.
 
 The span of levels a keep-out counts was chosen from four fills, each
 extracted as metal as above. The figures are the stage outputs' and the
