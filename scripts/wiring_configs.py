@@ -1,10 +1,4 @@
-"""Scratch copies of the layout configuration for the wiring capacitance table.
-
-One points at the drawn macro without fill, the other at the filled macro
-with its metal fill moved onto the drawn datatype. Magic's IHP technology
-reads the filler datatypes as types with no capacitance of their own, so the
-second shows the fill's coupling as Magic sees floating metal.
-"""
+"""Scratch copies of the layout configuration for the wiring capacitance table."""
 
 import pathlib
 import sys
@@ -35,6 +29,9 @@ def copy(text, layout, path):
 
 
 def fill_as_metal(source, target):
+    """The filled macro with its metal fill on the drawn datatype.  Magic's
+    IHP technology gives the filler datatypes no capacitance of their own, so
+    only this copy shows the fill's coupling, each tile as a floating net."""
     layout = db.Layout()
     try:
         layout.read(str(ROOT / source))
