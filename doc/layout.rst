@@ -410,7 +410,9 @@ The ac bench at the ss process, 3.0 V and 85 C reads 6.380 GHz on the drawn
 macro and 6.423 GHz on the filled one, each from ``signoff sim CONFIG ac
 --corner ss_cold --at temp=85``, with the drawn copy of the layout
 configuration and with ``signoff/fixgain_layout.toml``. The fill's gain is the
-extraction's lower capacitance, not the silicon's.
+extraction's lower capacitance, not the silicon's. On the copy with the fill
+as metal, whose netlist holds 5684 floating tiles, the same bench did not
+finish within the sign-off's 30 minutes.
 
 The span of levels a keep-out counts was chosen from four fills, each
 extracted as metal as above. The figures are the stage outputs' and the
