@@ -458,9 +458,9 @@ The tile is 528.04 um by 76.41 um (40348 um2), with its origin at the lower left
    * - IREF
      - INPUT
      - ANALOG
-     - Metal3
-     - left, 6.78 um inside
-     - y 13.8 to 15.8
+     - Metal2
+     - left
+     - y 14.9 to 15.9
    * - EN
      - INPUT
      - SIGNAL
@@ -475,8 +475,9 @@ VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 170.6 to 173.6 um, and
 Inputs are on the left edge and outputs on the right edge. VCC runs on a bus
 along the bottom edge and VSS on a bus under the tails. Each is fed at its
 pin at the middle stage, so that the outer stages see equal drops, and the
-rest of each bus is obstruction in the abstract. The abstract obstructs only
-the tile's own metal, so a router may pass wires through the gaps over the
-stages. The layout document describes the drawing.
+rest of each bus is obstruction in the abstract. The abstract obstructs the
+whole tile on every metal it uses, Metal1 to TopMetal2, less a lane from each
+pin to its edge, so no wire may be routed over the macro. The layout document
+describes the drawing.
 
 .. image:: layout.png

@@ -542,3 +542,13 @@ and on the poly and metal planes it shields the nets from the substrate while
 holding no capacitance itself. Fix: the keep-out is drawn on NoMetFiller
 (160/0), which Magic reads on its comment plane and the kit's Metal and
 TopMetal filler honour. No marker is drawn for Activ and GatPoly.
+
+IREF pin behind other metal
+---------------------------
+
+The first abstract put IREF on Metal3 at the top of its riser, 6.3 um in from
+the left edge, with EN's Metal3 riser between it and the edge and the bias
+block's Metal4 and Metal5 risers above. Once the fill was drawn and the
+obstruction became the whole tile, a router could not reach it on any layer.
+Fix: the IREF switch bar on Metal2 runs out to the left edge, and the pin is
+its first 3 um there. DRC, LVS and the lef check pass on the new layout.

@@ -51,8 +51,13 @@ Abstract
 the LEF abstract ``lef/fixgain.lef`` from the drawn GDS. Each pin is the drawn
 metal under its label, narrowed to the pin shape that the layout draws there.
 VCC and VSS are therefore reached at the middle stage, where the strap solve
-feeds them, and the signal ports at their labels. All other metal on Metal1
-to TopMetal2, fill included, is obstruction. The macro is CLASS BLOCK and may
+feeds them, and the signal ports at their labels. Every pin sits on an edge
+or is reached from the nearest one through a lane clear of other metal (VCC
+0.3 um and VSS 4.3 um inside the bottom edge). IREF leaves the bias block on
+its Metal2 switch bar, drawn out to the left edge for this. Each metal that
+the tile uses is obstruction over the whole tile, less those lanes, so a
+router neither crosses the inner nets through the fill's keep-outs nor meets
+the fill's tiles one by one. The macro is CLASS BLOCK and may
 be flipped about either axis but not turned, since the tracks follow the
 layers' preferred directions.
 

@@ -156,14 +156,16 @@ def draw(layout, network):
                      "Metal3", "Metal4")
     feeds = [(name, first(pins[name], "IREF feed", "Metal4")) for name in STAGES]
     kit.box(top, "Metal4", riser.left, tail.FEED[0], max(shape.right for _, shape in feeds), tail.FEED[1])
-    network.inject("iref.pin", REFERENCE_CURRENT)
     network.wire("iref.pin", "iref.riser", "Metal3", riser.top - 1.0 - (tail.FEED[0] + tail.FEED[1]) / 2, riser.width())
     network.cuts("iref.riser", "iref.feed", "Via3", counts["Via3"])
     taps = [(riser.center().x, "iref.feed")] + [(shape.center().x, f"iref.{name}.feed") for name, shape in feeds]
     tail.chain(network, taps, "Metal4", tail.FEED[1] - tail.FEED[0])
 
-    # switch bar, which takes IREF in power-down
+    # switch bar, which takes IREF in power-down, out to the left edge
     bar = first(block_pins, "IREF", "Metal2")
+    kit.box(top, "Metal2", 0, bar.bottom, bar.left, bar.top)
+    network.inject("iref.edge", REFERENCE_CURRENT)
+    network.wire("iref.edge", "iref.bar", "Metal2", bar.left, bar.height())
     network.wire("iref.pin", "iref.bar", "Metal3", iref.width(), iref.height())
     network.wire("iref.bar", "iref.switch", "Metal2", bar.width() / 2, bar.height())
 
@@ -206,7 +208,7 @@ def draw(layout, network):
     en = first(block_pins, "EN", "Metal3")
     kit.box(top, "Metal3", 0, en.bottom, en.right, en.top)
     kit.pin(top, "Metal3", 0, en.bottom, min(en.right, PORT_LENGTH), en.top, "EN")
-    kit.pin(top, "Metal3", riser.left, riser.top - 2.0, riser.right, riser.top, "IREF")
+    kit.pin(top, "Metal2", 0, bar.bottom, PORT_LENGTH, bar.top, "IREF")
     kit.box(top, "TopMetal2", pin.left, pin.bottom, pin.right, pin.top)
     kit.pin(top, "TopMetal2", pin.left, pin.bottom, pin.right, pin.top, "VSS")
     kit.pin(top, "TopMetal1", vcc_left, bus.bottom, vcc_left + PORT_LENGTH, bus.top, "VCC")

@@ -169,6 +169,20 @@ def pieces(region):
     return sorted(found, key=place)
 
 
+def edge_lane(pin, box):
+    """The pin's box stretched to the nearest edge of the tile."""
+    gaps = {"left": pin.left - box.left, "right": box.right - pin.right,
+            "bottom": pin.bottom - box.bottom, "top": box.top - pin.top}
+    side = min(gaps, key=lambda name: (gaps[name], name))
+    if side == "left":
+        return db.Box(box.left, pin.bottom, pin.right, pin.top)
+    if side == "right":
+        return db.Box(pin.left, pin.bottom, box.right, pin.top)
+    if side == "bottom":
+        return db.Box(pin.left, box.bottom, pin.right, pin.top)
+    return db.Box(pin.left, pin.bottom, pin.right, box.top)
+
+
 def abstract(gds_path, cell_name="fixgain", pins=None, source=None):
     """The LEF text of one cell of a GDS; source names the GDS in the header."""
     pins = PINS if pins is None else pins
@@ -204,6 +218,7 @@ def abstract(gds_path, cell_name="fixgain", pins=None, source=None):
         "  SYMMETRY X Y ;",
     ]
     taken = {name: db.Region() for name, _ in METALS}
+    access = {name: [] for name, _ in METALS}
     for port, (direction, use) in pins.items():
         places = found.get(port)
         if not places:
@@ -214,18 +229,30 @@ def abstract(gds_path, cell_name="fixgain", pins=None, source=None):
             lines += ["    PORT", f"      LAYER {name} ;"]
             for polygon in under:
                 taken[name].insert(polygon)
+                access[name].append((port, polygon.bbox()))
                 parts = [polygon] if polygon.is_box() else pieces(db.Region(polygon))
                 lines += [f"        {write.shape(part)}" for part in parts]
             lines.append("    END")
         lines.append(f"  END {port}")
 
-    # every other piece of metal, fill included, less the pins' shapes
+    # The whole tile is obstruction on every metal it uses, less a lane from
+    # each pin to its edge: the fill's keep-outs would otherwise leave
+    # routing gaps right over the inner nets.
     lines.append("  OBS")
     for name, number in METALS:
-        rest = pieces(metal(cell, number, (DRAWN, FILL)) - taken[name])
-        if rest:
-            lines.append(f"    LAYER {name} ;")
-            lines += [f"      {write.shape(part)}" for part in rest]
+        drawn = metal(cell, number, (DRAWN, FILL))
+        if drawn.is_empty():
+            continue
+        lanes = db.Region()
+        for port, pin in access[name]:
+            lane = db.Region(edge_lane(pin, box))
+            foreign = (drawn - taken[name]) & (lane - db.Region(pin))
+            if not foreign.is_empty():
+                raise LefError(f"port {port}: {name} at {foreign.bbox().to_dtype(layout.dbu)} lies between "
+                               f"its pin and the edge")
+            lanes += lane
+        lines.append(f"    LAYER {name} ;")
+        lines += [f"      {write.shape(part)}" for part in pieces(db.Region(box) - lanes)]
     lines += ["  END", f"END {cell_name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

@@ -78,12 +78,22 @@ def test_size_pins_and_obstructions(tmp_path, dbu):
     assert pins["INP"].rects == [("Metal5", 0.0, 12.0, 6.0, 13.0)]
     assert pins["OUTP"].rects == [("Metal2", 34.0, 5.0, 40.0, 7.0)]
     assert [(pin.direction, pin.use) for pin in pins.values()] == list(PINS.values())
-    assert sorted(macro.obstructions) == sorted([
-        ("Metal1", 5.0, 5.0, 15.0, 8.0),
-        ("Metal3", 20.0, 15.0, 21.0, 16.0),
-        ("TopMetal1", 0.0, 1.0, 18.0, 3.0),
-        ("TopMetal1", 22.0, 1.0, 40.0, 3.0),
-    ])
+    # every used metal blocked, less each pin's lane to its edge
+    whole = db.Region(db.Box(0, 0, 40000, 20000))
+    lanes = {
+        "Metal1": [], "Metal3": [],
+        "Metal2": [(34, 5, 40, 7)],
+        "Metal5": [(0, 12, 6, 13)],
+        "TopMetal1": [(18, 0, 22, 3)],
+    }
+    assert sorted({layer for layer, *_ in macro.obstructions}) == sorted(lanes)
+    for layer, cut in lanes.items():
+        blocked = db.Region()
+        for name, left, bottom, right, top in macro.obstructions:
+            if name == layer:
+                blocked.insert(db.Box(*(round(1000 * value) for value in (left, bottom, right, top))))
+        expected = whole - db.Region([db.Box(*(1000 * value for value in lane)) for lane in cut])
+        assert (blocked ^ expected).is_empty(), layer
 
 
 def test_header_names_generator_and_layout(tmp_path):
@@ -138,13 +148,23 @@ def test_port_with_no_label_fails(tmp_path):
         write_lef.abstract(str(path), "tile", PINS | {"IREF": ("INPUT", "ANALOG")})
 
 
-def test_off_grid_metal_fails(tmp_path):
+def test_off_grid_pin_fails(tmp_path):
     path = tile(tmp_path / "tile.gds", dbu=0.0005)
     layout = db.Layout()
     layout.read(str(path))
-    box(layout.cell("tile"), 8, 0, 30.0005, 10, 32, 11)
+    box(layout.cell("tile"), 67, 0, 0, 12, 6.0005, 13)
     layout.write(str(path))
     with pytest.raises(write_lef.LefError, match="off the LEF's 0.001 um grid"):
+        write_lef.abstract(str(path), "tile", PINS)
+
+
+def test_metal_between_pin_and_edge_fails(tmp_path):
+    path = tile(tmp_path / "tile.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    box(layout.cell("tile"), 126, 0, 19, 0, 21, 0.5)
+    layout.write(str(path))
+    with pytest.raises(write_lef.LefError, match="port VCC: TopMetal1 at .* lies between its pin and the edge"):
         write_lef.abstract(str(path), "tile", PINS)
 
 

@@ -54,7 +54,7 @@ Layer and edge are those of the LEF abstract `lef/fixgain.lef`, in a tile of 528
 | INN | input | CM at VCC - 1.8 V | Metal5 | left | y 40.495 to 43.495 | from a 100 ohm differential source |
 | OUTP | output | CM near VCC - 2 VBE | Metal5 | right | y 50.415 to 53.415 | each loaded by 200 fF |
 | OUTN | output | CM near VCC - 2 VBE | Metal5 | right | y 40.495 to 43.495 | each loaded by 200 fF |
-| IREF | input | 200 uA sunk | Metal3 | left, 6.78 um inside | y 13.8 to 15.8 | reference current, at 0.72 to 0.88 V (figure bias_v of the ac bench, extracted macro, three corners at 0 to 85 C) |
+| IREF | input | 200 uA sunk | Metal2 | left | y 14.9 to 15.9 | reference current, at 0.72 to 0.88 V (figure bias_v of the ac bench, extracted macro, three corners at 0 to 85 C) |
 | EN | input | low below 1.0 V, high above 0.7 VCC | Metal3 | left | y 5.92 to 7.12 | high enables; low or open is power-down (an NMOS pull-down holds an open EN low) |
 <!-- ports:end -->
 
