@@ -58,7 +58,8 @@ layout:
 	klayout -zz -r layout/fill.py -rd drawn=build/gds/fixgain_drawn.gds -rd nets=build/gds/fixgain_nets.json -rd gds=build/gds/fixgain.gds
 
 # inner nets' wiring capacitance in the RC extraction, without and with the
-# fill, and with the metal fill extracted as floating metal
+# fill, and with the metal fill extracted as floating metal; the bandwidth at
+# ss and 85 C of the drawn macro and of the fill as metal
 wiring: layout
 	$(PYTHON) scripts/wiring_configs.py
 	signoff extract build/wiring/fixgain_drawn.toml fixgain
@@ -69,6 +70,9 @@ wiring: layout
 	cp build/extracted/fixgain.spice build/wiring/filled.spice
 	$(PYTHON) scripts/net_capacitance.py drawn build/wiring/drawn.spice filled build/wiring/filled.spice \
 	  "fill as metal" build/wiring/fill_metal.spice | tee build/wiring/table.md
+	for config in fixgain_drawn fixgain_fill_metal; do \
+	  signoff sim build/wiring/$$config.toml ac --corner ss_cold --at temp=85 --out build/wiring/$$config.ac || exit 1; \
+	done
 
 # the LEF abstract of the drawn macro, committed; tests/test_lef.py fails if it is stale
 lef: layout

@@ -70,7 +70,7 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
    * - Differential gain at 1 GHz
      - every corner, 0 to 85 C
      - 7.708
-     - 7.855
+     - 7.856
      - 7.916
      - V/V
      - extracted
@@ -91,36 +91,36 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
    * - Gain change, tails at 80% and 120%
      - tt
      - 
-     - 0.02533
+     - 0.0247
      - 
      - %
      - extracted
    * - -3 dB bandwidth, against the 1 GHz gain
      - every corner, 0 to 85 C
-     - 6.38
-     - 8.118
-     - 9.801
+     - 6.423
+     - 8.181
+     - 9.886
      - GHz
      - extracted
    * - Lowest input resistance, 10 MHz to 60 GHz
      - every corner, 50 ohm source a side
-     - 2.812
-     - 2.956
-     - 3.418
+     - 2.832
+     - 2.978
+     - 3.448
      - ohm
      - extracted
    * - Ring 3 to 4 ns after a 2 mV kick
      - tt, 25 ohm + 1 nH a side
      - 
-     - 1.815e-05
+     - 1.86e-05
      - 
      - mV
      - extracted
    * - Overshoot of a 4 mV source step
      - every corner
-     - 0.91
-     - 1.115
-     - 1.38
+     - 0.923
+     - 1.131
+     - 1.397
      - %
      - extracted
    * - Input noise density at 1 GHz
@@ -146,9 +146,9 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Settling after EN rises, to 1% of the 1 GHz gain
      - every corner
-     - 19.09
-     - 20.54
-     - 22.32
+     - 18.83
+     - 20.3
+     - 22.04
      - ns
      - extracted
    * - Highest VCE, enabled, 250 mVppd out
@@ -181,9 +181,9 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Supply power change, EN at 0.7 VCC
      - every corner
-     - 0.001182
-     - 0.002887
-     - 0.004914
+     - 0.001038
+     - 0.002957
+     - 0.004973
      - %
      - extracted
    * - Highest VCE, EN low
@@ -195,35 +195,35 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Gain at 250 mVppd output, transient
      - every corner
-     - 7.709
+     - 7.71
      - 7.777
-     - 7.821
+     - 7.822
      - V/V
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
      - tt, transient
      - 
-     - -29.27
+     - -29.31
      - 
      - dBc
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
      - every corner
-     - -30.95
-     - -28.56
-     - -26.98
+     - -30.98
+     - -28.59
+     - -27.01
      - dBc
      - model
    * - Model gain error at 1 GHz
      - every corner, against the extracted macro
      - 
-     - 0.4211
-     - 0.4245
+     - 0.4275
+     - 0.4301
      - %
      - model
    * - 1 MHz gain over the 1 GHz gain
      - every corner
-     - 99.91
+     - 99.9
      - 100.1
      - 100.5
      - %
@@ -237,9 +237,9 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - IREF pin voltage at 200 uA
      - every corner, 0 to 85 C
-     - 0.7244
-     - 0.8114
-     - 0.8844
+     - 0.7248
+     - 0.8118
+     - 0.8848
      - V
      - extracted
    * - Supply current with EN low, IREF included
@@ -265,6 +265,12 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
 
 .. electrical:end
+
+The extracted figures are from the filled macro. Its extraction gives the
+fill no capacitance of its own, so it reads the bandwidth at ss, 3.0 V, 85 C
+at 6.42 GHz against 6.38 GHz for the drawn macro. Extracted with the fill as
+floating metal, the same bench reads 6.31 GHz, still above the 6 GHz row
+(``make wiring``, Layout document, Fill).
 
 Curves
 ------

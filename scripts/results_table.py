@@ -34,8 +34,11 @@ def source_text(config):
     if macro and macro[0].get("layout"):
         wiring = ("with its wire resistance, which the extraction gives every wire except those into "
                   "an npn13G2 terminal" if macro[0].get("parasitics") == "rc" else "capacitance only")
-        return (f"Every transistor figure is from the extracted layout of the drawn macro ({wiring}). "
-                "The model rows are from the "
+        filled = macro[0]["layout"] == "build/gds/fixgain.gds"
+        fill = (" The extraction gives the fill no capacitance of its own (signoff/pending, extraction_fill)."
+                if filled else "")
+        return (f"Every transistor figure is from the extracted layout of the {'filled' if filled else 'drawn'} "
+                f"macro ({wiring}).{fill} The model rows are from the "
                 "Verilog-A model, fitted at each corner from the gain stage's schematic devices "
                 "and the extracted wiring, and compared with the extracted macro.")
     return "Every figure is from the schematic with estimated wire loads, since the macro is not drawn yet."

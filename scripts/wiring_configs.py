@@ -8,6 +8,9 @@ import klayout.db as db
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/fixgain_layout.toml"
 LAYOUT = 'layout = "build/gds/fixgain.gds"'
+OPTIONS = 'options = "reltol=1e-4"'
+# 1 Tohm from every node, the floating tiles' only DC path
+FLOATING = 'options = "reltol=1e-4 rshunt=1e12"'
 DRAWN = "build/gds/fixgain_drawn.gds"
 FILLED = "build/gds/fixgain.gds"
 FOLDER = "build/wiring"
@@ -19,12 +22,18 @@ class ConfigError(Exception):
     pass
 
 
-def copy(text, layout, path):
-    lines = text.splitlines()
-    found = [number for number, line in enumerate(lines) if line.strip() == LAYOUT]
+def replaced(lines, old, new):
+    found = [number for number, line in enumerate(lines) if line.strip() == old]
     if len(found) != 1:
-        raise ConfigError(f"{CONFIG} must hold the line {LAYOUT} once, not {len(found)} times")
-    lines[found[0]] = f'layout = "{layout}"'
+        raise ConfigError(f"{CONFIG} must hold the line {old} once, not {len(found)} times")
+    lines[found[0]] = new
+
+
+def copy(text, layout, path, options=None):
+    lines = text.splitlines()
+    replaced(lines, LAYOUT, f'layout = "{layout}"')
+    if options:
+        replaced(lines, OPTIONS, options)
     (ROOT / path).write_text("\n".join(lines) + "\n")
 
 
@@ -63,7 +72,7 @@ def main():
     try:
         copy(text, DRAWN, f"{FOLDER}/fixgain_drawn.toml")
         fill_as_metal(FILLED, f"{FOLDER}/fixgain_fill_metal.gds")
-        copy(text, f"{FOLDER}/fixgain_fill_metal.gds", f"{FOLDER}/fixgain_fill_metal.toml")
+        copy(text, f"{FOLDER}/fixgain_fill_metal.gds", f"{FOLDER}/fixgain_fill_metal.toml", FLOATING)
     except ConfigError as error:
         print(f"wiring_configs: {error}", file=sys.stderr)
         return 1

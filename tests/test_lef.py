@@ -60,6 +60,15 @@ def tile(path, dbu=0.001, corner=(0.0, 0.0), bare=None, name="tile"):
     return path
 
 
+def with_box(path, *shape):
+    """The tile with one more shape drawn into its top cell."""
+    layout = db.Layout()
+    layout.read(str(path))
+    box(layout.cell("tile"), *shape)
+    layout.write(str(path))
+    return path
+
+
 def written(path, **options):
     lef = path.with_suffix(".lef")
     lef.write_text(write_lef.abstract(str(path), options.pop("cell", "tile"), options.pop("pins", PINS)))
@@ -133,11 +142,7 @@ def test_label_on_no_metal_fails(tmp_path):
 
 
 def test_pin_shape_off_its_metal_fails(tmp_path):
-    path = tile(tmp_path / "tile.gds")
-    layout = db.Layout()
-    layout.read(str(path))
-    box(layout.cell("tile"), 126, 2, 19, 1, 21, 4)
-    layout.write(str(path))
+    path = with_box(tile(tmp_path / "tile.gds"), 126, 2, 19, 1, 21, 4)
     with pytest.raises(write_lef.LefError, match=r"port VCC: its pin shape .* is off the TopMetal1"):
         write_lef.abstract(str(path), "tile", PINS)
 
@@ -149,21 +154,13 @@ def test_port_with_no_label_fails(tmp_path):
 
 
 def test_off_grid_pin_fails(tmp_path):
-    path = tile(tmp_path / "tile.gds", dbu=0.0005)
-    layout = db.Layout()
-    layout.read(str(path))
-    box(layout.cell("tile"), 67, 0, 0, 12, 6.0005, 13)
-    layout.write(str(path))
+    path = with_box(tile(tmp_path / "tile.gds", dbu=0.0005), 67, 0, 0, 12, 6.0005, 13)
     with pytest.raises(write_lef.LefError, match="off the LEF's 0.001 um grid"):
         write_lef.abstract(str(path), "tile", PINS)
 
 
 def test_metal_between_pin_and_edge_fails(tmp_path):
-    path = tile(tmp_path / "tile.gds")
-    layout = db.Layout()
-    layout.read(str(path))
-    box(layout.cell("tile"), 126, 0, 19, 0, 21, 0.5)
-    layout.write(str(path))
+    path = with_box(tile(tmp_path / "tile.gds"), 126, 0, 19, 0, 21, 0.5)
     with pytest.raises(write_lef.LefError, match="port VCC: TopMetal1 at .* lies between its pin and the edge"):
         write_lef.abstract(str(path), "tile", PINS)
 

@@ -61,40 +61,40 @@ Layer and edge are those of the LEF abstract `lef/fixgain.lef`, in a tile of 528
 ## Results
 
 <!-- results:begin -->
-Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict PASS). Every transistor figure is from the extracted layout of the drawn macro (with its wire resistance, which the extraction gives every wire except those into an npn13G2 terminal). The model rows are from the Verilog-A model, fitted at each corner from the gain stage's schematic devices and the extracted wiring, and compared with the extracted macro. This table is written by `scripts/results_table.py` (`make readme`) from that run.
+Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict PASS). Every transistor figure is from the extracted layout of the filled macro (with its wire resistance, which the extraction gives every wire except those into an npn13G2 terminal). The extraction gives the fill no capacitance of its own (signoff/pending, extraction_fill). The model rows are from the Verilog-A model, fitted at each corner from the gain stage's schematic devices and the extracted wiring, and compared with the extracted macro. This table is written by `scripts/results_table.py` (`make readme`) from that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8554 | V/V | tt | 7.8554 | 7.8554 | met |
-| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7079 | V/V | ss_cold temp=85 | 7.7079 | 7.9164 | met |
-| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9164 | V/V | ff_hot temp=0 | 7.7079 | 7.9164 | met |
-| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.7063 | V/V | tt, 3sigma of 12 samples | 7.7063 | 7.9379 | met |
-| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 7.9379 | V/V | tt, 3sigma of 12 samples | 7.7063 | 7.9379 | met |
-| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.025333 | % | tt | 0.025333 | 0.025333 | met |
-| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 6.3797 | GHz | ss_cold temp=85 | 6.3797 | 9.8009 | met |
+| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8555 | V/V | tt | 7.8555 | 7.8555 | met |
+| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7083 | V/V | ss_cold temp=85 | 7.7083 | 7.9164 | met |
+| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9164 | V/V | ff_hot temp=0 | 7.7083 | 7.9164 | met |
+| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.7064 | V/V | tt, 3sigma of 12 samples | 7.7064 | 7.938 | met |
+| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 7.938 | V/V | tt, 3sigma of 12 samples | 7.7064 | 7.938 | met |
+| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.024696 | % | tt | 0.024696 | 0.024696 | met |
+| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 6.4231 | GHz | ss_cold temp=85 | 6.4231 | 9.8859 | met |
 | input-referred noise density at 1 GHz from .noise, source resistance noiseless | at most 3 | 1.1177 | nV/rtHz | ff_hot | 1.0683 | 1.1177 | met |
-| supply power enabled, reference current included, from a transient | at most 46 | 42.265 | mW | tt | 42.265 | 42.265 | met |
-| supply current with EN low, reference current excluded | at most 20 | 8.2739 | uA | ff_hot | 8.2739 | 8.2739 | met |
-| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 22.322 | ns | ss_cold | 19.088 | 22.322 | met |
+| supply power enabled, reference current included, from a transient | at most 46 | 42.268 | mW | tt | 42.268 | 42.268 | met |
+| supply current with EN low, reference current excluded | at most 20 | 8.2738 | uA | ff_hot | 8.2738 | 8.2738 | met |
+| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 22.037 | ns | ss_cold | 18.832 | 22.037 | met |
 | highest collector-emitter voltage of any HBT, enabled, full signal | at most 1.5 | 1.0808 | V | ff_hot temp=85 vdd=3.6 | 1.063 | 1.0808 | met |
 | highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met |
-| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.777 | V/V | tt | 7.777 | 7.777 | met |
-| the same transient at every corner | at least 6.24 | 7.7091 | V/V | ss_cold | 7.7091 | 7.8213 | met |
-| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.42455 | % | ss_cold | 0.39003 | 0.42455 | met on the schematic |
-| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -26.98 | dBc | ss_cold | -30.946 | -26.98 | missed on the schematic (stretch) |
+| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.7774 | V/V | tt | 7.7774 | 7.7774 | met |
+| the same transient at every corner | at least 6.24 | 7.7098 | V/V | ss_cold | 7.7098 | 7.8215 | met |
+| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.43006 | % | ss_cold | 0.39761 | 0.43006 | met on the schematic |
+| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -27.008 | dBc | ss_cold | -30.98 | -27.008 | missed on the schematic (stretch) |
 | fitted diode series resistance over the pair's emitter-path resistance, lowest corner | at least 0.98 | 1.0052 | ohm/ohm | ss_cold | 1.0052 | 1.0056 | met on the schematic |
 | fitted diode series resistance over the pair's emitter-path resistance, highest corner | at most 1.02 | 1.0056 | ohm/ohm | tt | 1.0052 | 1.0056 | met on the schematic |
-| third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.273 | dBc | tt | -29.273 | -29.273 | missed (stretch) |
-| the model's third harmonic at typical, for goal hd3_model_error_db | at most -40 | -28.558 | dBc | tt | -28.558 | -28.558 | missed on the schematic (stretch) |
-| mean - 3 sigma of the gain under mismatch, ss, 3.0 V, 85 C | at least 6.24 | 7.5567 | V/V | ss_cold temp=85, 3sigma of 30 samples | 7.5567 | 7.8417 | met |
-| mean + 3 sigma of the gain under mismatch, ff, 3.6 V, 0 C | at most 8.32 | 8.0557 | V/V | ff_hot temp=0, 3sigma of 30 samples | 7.7603 | 8.0557 | met |
-| supply current with EN open, 1 uA into it from VCC or 2.85 Mohm to each rail, reference excluded | at most 20 | 8.2739 | uA | ff_hot | 2.1202 | 8.2739 | met |
+| third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.306 | dBc | tt | -29.306 | -29.306 | missed (stretch) |
+| the model's third harmonic at typical, for goal hd3_model_error_db | at most -40 | -28.588 | dBc | tt | -28.588 | -28.588 | missed on the schematic (stretch) |
+| mean - 3 sigma of the gain under mismatch, ss, 3.0 V, 85 C | at least 6.24 | 7.557 | V/V | ss_cold temp=85, 3sigma of 30 samples | 7.557 | 7.842 | met |
+| mean + 3 sigma of the gain under mismatch, ff, 3.6 V, 0 C | at most 8.32 | 8.0556 | V/V | ff_hot temp=0, 3sigma of 30 samples | 7.7603 | 8.0556 | met |
+| supply current with EN open, 1 uA into it from VCC or 2.85 Mohm to each rail, reference excluded | at most 20 | 8.2738 | uA | ff_hot | 2.1202 | 8.2738 | met |
 | EN left open, 1 uA into it from VCC or 2.85 Mohm to each rail, against the datasheet's 1.0 V low limit | at most 1000 | 138.94 | mV | ff_hot | 116.82 | 138.94 | met |
-| supply current with EN at 1.0 V through 1 kohm, reference excluded | at most 20 | 8.583 | uA | ff_hot | 8.583 | 8.583 | met |
-| supply power with EN at 0.7 VCC against EN at VCC | at least -1, at most 1 | 0.0049141 | % | ff_hot | 0.0011824 | 0.0049141 | met |
-| lowest real part of the differential input impedance from 10 MHz to 60 GHz, 50 ohm source a side | at least 0 | 2.8116 | ohm | ff_hot | 2.8116 | 3.4181 | met |
-| differential output peak-to-peak 3 to 4 ns after a 2 mV, 50 ps kick from 25 ohm + 1 nH a side | at most 1 | 1.8146e-05 | mV | tt | 1.8146e-05 | 1.8146e-05 | met |
-| overshoot of a 4 mV differential step at the source EMF | at most 2 | 1.38 | % | ss_cold | 0.91 | 1.38 | met |
+| supply current with EN at 1.0 V through 1 kohm, reference excluded | at most 20 | 8.5829 | uA | ff_hot | 8.5829 | 8.5829 | met |
+| supply power with EN at 0.7 VCC against EN at VCC | at least -1, at most 1 | 0.0049729 | % | ff_hot | 0.0010382 | 0.0049729 | met |
+| lowest real part of the differential input impedance from 10 MHz to 60 GHz, 50 ohm source a side | at least 0 | 2.8315 | ohm | ff_hot | 2.8315 | 3.4482 | met |
+| differential output peak-to-peak 3 to 4 ns after a 2 mV, 50 ps kick from 25 ohm + 1 nH a side | at most 1 | 1.8597e-05 | mV | tt | 1.8597e-05 | 1.8597e-05 | met |
+| overshoot of a 4 mV differential step at the source EMF | at most 2 | 1.397 | % | ss_cold | 0.923 | 1.397 | met |
 
 | Goal or fault | Result | Status |
 |---|---|---|
@@ -102,8 +102,8 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict PASS). Ever
 | gain_spread_high | 1.0105 (at most 1.04) | pass |
 | resistance_ratio_low | 1.0052 (at least 0.98) | pass |
 | resistance_ratio_high | 1.0056 (at most 1.02) | pass |
-| hd3_model_error_db | 0.7159 (at most 3) | pass |
-| gain_spread_mismatch_low | 0.96197 (at least 0.96) | pass |
+| hd3_model_error_db | 0.7178 (at most 3) | pass |
+| gain_spread_mismatch_low | 0.96199 (at least 0.96) | pass |
 | gain_spread_mismatch_high | 1.0255 (at most 1.04) | pass |
 | pair_fourteen | caught by spec:resistance_ratio_low: 0.884306 ohm/ohm (at least 0.98) at ss_cold; 3 values from 0.88431 to 0.88733, 3 outside | pass |
 | switch_on_en | caught by spec:powerdown_current: 13875.3 uA (at most 20) at ff_hot | pass |
