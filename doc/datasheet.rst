@@ -291,23 +291,17 @@ time response, and a different amount at each corner.
 
 .. image:: step_response.png
 
-The group delay of the same run from 100 MHz to 6 GHz. It averages 38.4 ps at
-tt, 41.8 ps at ss_cold and 37.6 ps at ff_hot, and it varies by 1.8, 2.6 and
+The group delay of the same run from 100 MHz to 6 GHz. It averages 38.1 ps at
+tt, 41.5 ps at ss_cold and 37.3 ps at ff_hot, and it varies by 1.8, 2.7 and
 0.8 ps across that band (doc/records/frequency_response.csv).
 
 .. image:: group_delay.png
 
-The three model curves below (gain against temperature and tail current, and
-third harmonic against amplitude) are from the records run before the first
-stage's neutralisation was cut to 30 fF. Their rerun on this macro stopped at
-tt and 75 C on an operating point and was not repeated (Design failures,
-model records at tt and 75 C); the 1 GHz gain moved by 0.3% with the cut.
-
 The gain at 1 GHz against temperature, from the model refitted every 5 C at
 each corner, with the extracted macro's points of the sign-off run beside it.
-The gain falls by 0.5% to 1.4% from 0 to 85 C on the extracted macro. The
-refitted model reads 0.3% to 0.5% above the transistor points, since it
-carries the straps that the extraction leaves out, and falls by 0.6% to 1.5%.
+The gain falls by 0.6% to 1.4% from 0 to 85 C on the extracted macro. The
+refitted model reads 0.4% to 0.5% above the transistor points, since it
+carries the straps that the extraction leaves out, and falls by 0.7% to 1.4%.
 
 .. image:: gain_temperature.png
 
@@ -335,11 +329,10 @@ Every device heats with its own current, with a thermal time constant of
 about 8 ns (a pole near 20 MHz). Below that the pair and the diodes heat
 differently with the signal, and the low-frequency gain moves away from the
 1 GHz gain. A 4 mV step held for 100 ns on the extracted macro (``make
-records``, doc/records/shelf.csv) gives a low-frequency gain of 100.08% of
-the 1 GHz gain at tt, 99.96% at ss_cold and 100.44% at ff_hot. The model's AC
-runs in the last sign-off give 100.08%, 99.91% and 100.47% (the 1 MHz row of
-the table). In the
-step itself the output settles from 0.34% above its final value at tt (0.50%
+records``, doc/records/shelf.csv) gives a low-frequency gain of 100.07% of
+the 1 GHz gain at tt, 99.95% at ss_cold and 100.43% at ff_hot. The model's AC
+runs in the last sign-off give 100.07%, 99.90% and 100.46% (the 1 MHz row of
+the table). In the step itself the output settles from 0.34% above its final value at tt (0.50%
 at ss_cold) 1 ns after the edge, with the thermal time constant.
 
 .. image:: shelf.png

@@ -411,9 +411,9 @@ block's, so the hints that hold ENB and the enable buffer low never reached
 the extracted macro, which is the trigger described above under the
 operating point that depends on the extraction's numbering. Fix: the renaming
 covers ``xbias`` too. The failing deck, run by hand with the renamed hints,
-converged (tail current 4.30 mA) where it had failed before. The records run
-was not repeated after the fix, so the model curves of the datasheet are from
-the run before the cut.
+converged (tail current 4.30 mA) where it had failed before. ``make records``
+then ran through on the filled macro, and the datasheet's curves are from
+that run.
 
 The same change first stopped the model and model_hd3 benches with "the
 netlist has no subcircuit gain_stage_first": the sign-off writes into a

@@ -436,11 +436,12 @@ macro and 6.423 GHz on the filled one, each from ``signoff sim CONFIG ac
 configuration and with ``signoff/fixgain_layout.toml``. The fill's gain is the
 extraction's lower capacitance, not the silicon's. On the copy with the fill
 as metal, whose netlist holds 5684 floating tiles, the same bench did not
-finish within the sign-off's 30 minutes, since the tiles have no DC path. Run
-by hand, the deck that the sign-off wrote for it, with ``.option
-rshunt=1e12`` added (1 Tohm from every node to ground, a DC path for the
-tiles that no GHz figure sees) and the enabled hints' gmin, reads 6.311 GHz
-and a 1 GHz gain of 7.706. That is the fill's cost in the silicon, about 1.1%
+finish within the sign-off's 30 minutes, since the tiles have no DC path.
+``make wiring`` therefore runs it on that copy with ``rshunt=1e12`` among the
+configuration's options (1 Tohm from every node to ground, a DC path for the
+tiles that no GHz figure sees). It reads 6.311 GHz and a 1 GHz gain of 7.706,
+where the drawn copy reads 6.380 GHz and 7.707, each from ``signoff sim
+CONFIG ac --corner ss_cold --at temp=85``. That is the fill's cost in the silicon, about 1.1%
 of the bandwidth. The sign-off's own figures are from the extraction that
 gives the fill no capacitance, so signoff/pending holds the fill's coupling as
 an open item of the tool (extraction_fill).

@@ -175,7 +175,8 @@ While designing, `make corners` runs every bench at all three corners,
 `make crossings` runs the shortest benches at the crossings of the supply,
 temperature and device corners, `make straps` checks the strap record of the
 last layout, `make wiring` tables the inner nets' wiring capacitance without
-and with the fill, and `make picture` renders doc/layout.png from the GDS. After a
+and with the fill and runs the ac bench on the fill extracted as metal (the
+stand-in for the open item extraction_fill), and `make picture` renders doc/layout.png from the GDS. After a
 whole `make signoff`, `make records`, `make readme` and `make datasheet`
 rewrite the records, this page's results table and the datasheet's table.
 `make readme` and `make datasheet` also write this page's ports table and the
