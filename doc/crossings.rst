@@ -8,7 +8,7 @@ shortest bench of each block was run once, outside CI, at the crossings that
 the specification's ranges of 3.0 to 3.6 V and 0 to 85 C allow. The ac bench
 stands for the gain stages, and the powerdown and enable benches stand for the
 bias block, with the powerdown_en bench for the EN input. The table on this
-page is from the extracted layout of the drawn
+page is from the extracted layout of the filled
 macro. The same target ran once on the schematic before the layout existed,
 and that run is summarised at the end.
 
@@ -75,29 +75,28 @@ Results
 -------
 
 Every figure below meets its limit at every crossing. The table was written
-by ``scripts/crossings_table.py`` from ``make crossings`` on the macro
-extracted with its wire resistance, with 105 fF of neutralisation a side, the
-EN pull-down and the stage-1 power-down clamp. The first stage's
-neutralisation has since been cut to 30 fF for stability, and this run has
-not been repeated on that macro.
+by ``scripts/crossings_table.py`` from ``make crossings`` on the filled macro
+extracted with its wire resistance, with 30 fF of neutralisation a side in
+the first stage and 105 fF in the others, the EN pull-down and the stage-1
+power-down clamp.
 
-The gain at 1 GHz stays between 7.733 and 7.935 V/V. Against the typical
-7.879 V/V of ``signoff run signoff/fixgain.toml`` on the same macro, that is
--1.9% to +0.7%, inside the specification's 4% window. The lowest bandwidth,
-7.44 GHz, is at ff MOS with wcs passives and HBT, 3.0 V and 85 C, above the
-7.30 GHz that the locked ss_cold corner reaches at 85 C. The power-down current
+The gain at 1 GHz stays between 7.705 and 7.916 V/V. Against the typical
+7.856 V/V of ``signoff run signoff/fixgain.toml`` on the same macro, that is
+-1.9% to +0.8%, inside the specification's 4% window. The lowest bandwidth,
+6.53 GHz, is at ff MOS with wcs passives and HBT, 3.0 V and 85 C, above the
+6.42 GHz that the locked ss_cold corner reaches at 85 C. The power-down current
 follows the resistor corner rather than the MOS corner, since the three tail
 bleeds carry most of it, and it peaks at 8.26 uA with bcs resistors at 3.6 V
 and 85 C. The highest power-down VCE is 1.333 V, at ss MOS with bcs passives
 and HBT at 3.0 V and 85 C, with no input difference. With 200 mV of either
 sign at the source the clamp holds it at 1.256 V at most, and at 1.253 V at
 ss_mixed_high_hot. An open EN sits at 166 mV at most, and EN at 1.0 V draws
-8.46 uA at most. The slowest enable settling is 22.7 ns, at ss MOS with bcs
+8.46 uA at most. The slowest enable settling is 22.3 ns, at ss MOS with bcs
 passives and HBT at 3.0 V and 85 C.
 
 The enable deck at ss_bcs_high_cold found no operating point by gmin stepping
 and went on from ngspice's transient operating point. It starts in power-down
-and EN stays low for its first 20 ns, and its settling of 20.98 ns lies among
+and EN stays low for its first 3 ns, and its settling of 20.69 ns lies among
 the others, but that one figure comes from a less certain start.
 
 The first run of this target on the RC-extracted macro found no operating
@@ -108,112 +107,111 @@ the design failures give the runs.
 =================  ==========  ===============  =============================  =====  ========================  ======  =========
 Corner             Supply (V)  Temperature (C)  Figure                         Value  Limit                     Status  Netlist
 =================  ==========  ===============  =============================  =====  ========================  ======  =========
-ff_low_cold        3           0                ac.bw_ghz (GHz)                10.88  at least 6                met     extracted
-ff_low_cold        3           0                ac.gain_1g (V/V)               7.934  6.24 to 8.32              met     extracted
-ff_low_cold        3           0                enable.settle_ns (ns)          20.31  at most 100               met     extracted
+ff_low_cold        3           0                ac.bw_ghz (GHz)                9.079  at least 6                met     extracted
+ff_low_cold        3           0                ac.gain_1g (V/V)               7.915  6.24 to 8.32              met     extracted
+ff_low_cold        3           0                enable.settle_ns (ns)          20.09  at most 100               met     extracted
 ff_low_cold        3           0                powerdown.idd_ua (uA)          3.538  at most 20 (information)  met     extracted
 ff_low_cold        3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
-ff_low_cold        3           0                powerdown_en.en_open_mv (mV)   95.73  at most 1000              met     extracted
+ff_low_cold        3           0                powerdown_en.en_open_mv (mV)   95.72  at most 1000              met     extracted
 ff_low_cold        3           0                powerdown_en.idd_open_ua (uA)  3.538  at most 20                met     extracted
 ff_low_cold        3           0                powerdown_en.idd_vil_ua (uA)   3.804  at most 20 (information)  met     extracted
-ff_low_hot         3           85               ac.bw_ghz (GHz)                8.77   at least 6                met     extracted
-ff_low_hot         3           85               ac.gain_1g (V/V)               7.891  6.24 to 8.32              met     extracted
-ff_low_hot         3           85               enable.settle_ns (ns)          20.45  at most 100               met     extracted
+ff_low_hot         3           85               ac.bw_ghz (GHz)                7.637  at least 6                met     extracted
+ff_low_hot         3           85               ac.gain_1g (V/V)               7.87   6.24 to 8.32              met     extracted
+ff_low_hot         3           85               enable.settle_ns (ns)          20.23  at most 100               met     extracted
 ff_low_hot         3           85               powerdown.idd_ua (uA)          5.73   at most 20 (information)  met     extracted
 ff_low_hot         3           85               powerdown.vce_max (V)          1.333  at most 1.5               met     extracted
 ff_low_hot         3           85               powerdown_en.en_open_mv (mV)   136.8  at most 1000              met     extracted
 ff_low_hot         3           85               powerdown_en.idd_open_ua (uA)  5.73   at most 20                met     extracted
-ff_low_hot         3           85               powerdown_en.idd_vil_ua (uA)   6.036  at most 20 (information)  met     extracted
-ss_high_cold       3.6         0                ac.bw_ghz (GHz)                9.967  at least 6                met     extracted
-ss_high_cold       3.6         0                ac.gain_1g (V/V)               7.842  6.24 to 8.32              met     extracted
-ss_high_cold       3.6         0                enable.settle_ns (ns)          20.84  at most 100               met     extracted
+ff_low_hot         3           85               powerdown_en.idd_vil_ua (uA)   6.035  at most 20 (information)  met     extracted
+ss_high_cold       3.6         0                ac.bw_ghz (GHz)                8.25   at least 6                met     extracted
+ss_high_cold       3.6         0                ac.gain_1g (V/V)               7.816  6.24 to 8.32              met     extracted
+ss_high_cold       3.6         0                enable.settle_ns (ns)          20.53  at most 100               met     extracted
 ss_high_cold       3.6         0                powerdown.idd_ua (uA)          3.378  at most 20 (information)  met     extracted
 ss_high_cold       3.6         0                powerdown.vce_max (V)          1.176  at most 1.5               met     extracted
 ss_high_cold       3.6         0                powerdown_en.en_open_mv (mV)   123.5  at most 1000              met     extracted
 ss_high_cold       3.6         0                powerdown_en.idd_open_ua (uA)  3.378  at most 20                met     extracted
 ss_high_cold       3.6         0                powerdown_en.idd_vil_ua (uA)   3.53   at most 20 (information)  met     extracted
-ss_high_hot        3.6         85               ac.bw_ghz (GHz)                8.005  at least 6                met     extracted
-ss_high_hot        3.6         85               ac.gain_1g (V/V)               7.734  6.24 to 8.32              met     extracted
-ss_high_hot        3.6         85               enable.settle_ns (ns)          20.96  at most 100               met     extracted
+ss_high_hot        3.6         85               ac.bw_ghz (GHz)                6.918  at least 6                met     extracted
+ss_high_hot        3.6         85               ac.gain_1g (V/V)               7.706  6.24 to 8.32              met     extracted
+ss_high_hot        3.6         85               enable.settle_ns (ns)          20.6   at most 100               met     extracted
 ss_high_hot        3.6         85               powerdown.idd_ua (uA)          4.951  at most 20 (information)  met     extracted
 ss_high_hot        3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
 ss_high_hot        3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
 ss_high_hot        3.6         85               powerdown_en.idd_open_ua (uA)  4.951  at most 20                met     extracted
 ss_high_hot        3.6         85               powerdown_en.idd_vil_ua (uA)   5.146  at most 20 (information)  met     extracted
-ss_bcs_low_cold    3           0                ac.bw_ghz (GHz)                10.66  at least 6                met     extracted
-ss_bcs_low_cold    3           0                ac.gain_1g (V/V)               7.934  6.24 to 8.32              met     extracted
-ss_bcs_low_cold    3           0                enable.settle_ns (ns)          22.36  at most 100               met     extracted
+ss_bcs_low_cold    3           0                ac.bw_ghz (GHz)                8.929  at least 6                met     extracted
+ss_bcs_low_cold    3           0                ac.gain_1g (V/V)               7.915  6.24 to 8.32              met     extracted
+ss_bcs_low_cold    3           0                enable.settle_ns (ns)          22.08  at most 100               met     extracted
 ss_bcs_low_cold    3           0                powerdown.idd_ua (uA)          3.538  at most 20 (information)  met     extracted
 ss_bcs_low_cold    3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
 ss_bcs_low_cold    3           0                powerdown_en.en_open_mv (mV)   116.8  at most 1000              met     extracted
 ss_bcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)  3.538  at most 20                met     extracted
 ss_bcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)   3.688  at most 20 (information)  met     extracted
-ss_bcs_low_hot     3           85               ac.bw_ghz (GHz)                8.591  at least 6                met     extracted
-ss_bcs_low_hot     3           85               ac.gain_1g (V/V)               7.89   6.24 to 8.32              met     extracted
-ss_bcs_low_hot     3           85               enable.settle_ns (ns)          22.66  at most 100               met     extracted
+ss_bcs_low_hot     3           85               ac.bw_ghz (GHz)                7.511  at least 6                met     extracted
+ss_bcs_low_hot     3           85               ac.gain_1g (V/V)               7.87   6.24 to 8.32              met     extracted
+ss_bcs_low_hot     3           85               enable.settle_ns (ns)          22.34  at most 100               met     extracted
 ss_bcs_low_hot     3           85               powerdown.idd_ua (uA)          5.719  at most 20 (information)  met     extracted
 ss_bcs_low_hot     3           85               powerdown.vce_max (V)          1.333  at most 1.5               met     extracted
 ss_bcs_low_hot     3           85               powerdown_en.en_open_mv (mV)   164.5  at most 1000              met     extracted
 ss_bcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)  5.719  at most 20                met     extracted
 ss_bcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)   5.911  at most 20 (information)  met     extracted
-ss_bcs_high_cold   3.6         0                ac.bw_ghz (GHz)                11.86  at least 6                met     extracted
-ss_bcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.935  6.24 to 8.32              met     extracted
-ss_bcs_high_cold   3.6         0                enable.settle_ns (ns)          20.98  at most 100               met     extracted
+ss_bcs_high_cold   3.6         0                ac.bw_ghz (GHz)                9.715  at least 6                met     extracted
+ss_bcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.916  6.24 to 8.32              met     extracted
+ss_bcs_high_cold   3.6         0                enable.settle_ns (ns)          20.69  at most 100               met     extracted
 ss_bcs_high_cold   3.6         0                powerdown.idd_ua (uA)          5.634  at most 20 (information)  met     extracted
 ss_bcs_high_cold   3.6         0                powerdown.vce_max (V)          1.177  at most 1.5               met     extracted
 ss_bcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)   123.5  at most 1000              met     extracted
 ss_bcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)  5.634  at most 20                met     extracted
 ss_bcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)   5.787  at most 20 (information)  met     extracted
-ss_bcs_high_hot    3.6         85               ac.bw_ghz (GHz)                9.438  at least 6                met     extracted
-ss_bcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.892  6.24 to 8.32              met     extracted
-ss_bcs_high_hot    3.6         85               enable.settle_ns (ns)          21.18  at most 100               met     extracted
+ss_bcs_high_hot    3.6         85               ac.bw_ghz (GHz)                8.097  at least 6                met     extracted
+ss_bcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.871  6.24 to 8.32              met     extracted
+ss_bcs_high_hot    3.6         85               enable.settle_ns (ns)          20.9   at most 100               met     extracted
 ss_bcs_high_hot    3.6         85               powerdown.idd_ua (uA)          8.26   at most 20 (information)  met     extracted
 ss_bcs_high_hot    3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
 ss_bcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
 ss_bcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)  8.26   at most 20                met     extracted
 ss_bcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)   8.455  at most 20 (information)  met     extracted
-ff_wcs_low_cold    3           0                ac.bw_ghz (GHz)                9.161  at least 6                met     extracted
-ff_wcs_low_cold    3           0                ac.gain_1g (V/V)               7.845  6.24 to 8.32              met     extracted
-ff_wcs_low_cold    3           0                enable.settle_ns (ns)          20.26  at most 100               met     extracted
+ff_wcs_low_cold    3           0                ac.bw_ghz (GHz)                7.712  at least 6                met     extracted
+ff_wcs_low_cold    3           0                ac.gain_1g (V/V)               7.818  6.24 to 8.32              met     extracted
+ff_wcs_low_cold    3           0                enable.settle_ns (ns)          20.04  at most 100               met     extracted
 ff_wcs_low_cold    3           0                powerdown.idd_ua (uA)          2.12   at most 20 (information)  met     extracted
 ff_wcs_low_cold    3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
-ff_wcs_low_cold    3           0                powerdown_en.en_open_mv (mV)   95.73  at most 1000              met     extracted
+ff_wcs_low_cold    3           0                powerdown_en.en_open_mv (mV)   95.72  at most 1000              met     extracted
 ff_wcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)  2.12   at most 20                met     extracted
 ff_wcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)   2.387  at most 20 (information)  met     extracted
-ff_wcs_low_hot     3           85               ac.bw_ghz (GHz)                7.444  at least 6                met     extracted
-ff_wcs_low_hot     3           85               ac.gain_1g (V/V)               7.736  6.24 to 8.32              met     extracted
-ff_wcs_low_hot     3           85               enable.settle_ns (ns)          20.34  at most 100               met     extracted
+ff_wcs_low_hot     3           85               ac.bw_ghz (GHz)                6.526  at least 6                met     extracted
+ff_wcs_low_hot     3           85               ac.gain_1g (V/V)               7.708  6.24 to 8.32              met     extracted
+ff_wcs_low_hot     3           85               enable.settle_ns (ns)          20.07  at most 100               met     extracted
 ff_wcs_low_hot     3           85               powerdown.idd_ua (uA)          3.438  at most 20 (information)  met     extracted
 ff_wcs_low_hot     3           85               powerdown.vce_max (V)          1.332  at most 1.5               met     extracted
 ff_wcs_low_hot     3           85               powerdown_en.en_open_mv (mV)   136.8  at most 1000              met     extracted
 ff_wcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)  3.438  at most 20                met     extracted
 ff_wcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)   3.744  at most 20 (information)  met     extracted
-ff_wcs_high_cold   3.6         0                ac.bw_ghz (GHz)                10.17  at least 6                met     extracted
-ff_wcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.842  6.24 to 8.32              met     extracted
-ff_wcs_high_cold   3.6         0                enable.settle_ns (ns)          18.8   at most 100               met     extracted
+ff_wcs_high_cold   3.6         0                ac.bw_ghz (GHz)                8.387  at least 6                met     extracted
+ff_wcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.815  6.24 to 8.32              met     extracted
+ff_wcs_high_cold   3.6         0                enable.settle_ns (ns)          18.57  at most 100               met     extracted
 ff_wcs_high_cold   3.6         0                powerdown.idd_ua (uA)          3.378  at most 20 (information)  met     extracted
 ff_wcs_high_cold   3.6         0                powerdown.vce_max (V)          1.176  at most 1.5               met     extracted
 ff_wcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)   101    at most 1000              met     extracted
 ff_wcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)  3.378  at most 20                met     extracted
 ff_wcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)   3.647  at most 20 (information)  met     extracted
-ff_wcs_high_hot    3.6         85               ac.bw_ghz (GHz)                8.171  at least 6                met     extracted
-ff_wcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.733  6.24 to 8.32              met     extracted
-ff_wcs_high_hot    3.6         85               enable.settle_ns (ns)          18.79  at most 100               met     extracted
-ff_wcs_high_hot    3.6         85               powerdown.idd_ua (uA)          4.965  at most 20 (information)  met     extracted
+ff_wcs_high_hot    3.6         85               ac.bw_ghz (GHz)                7.033  at least 6                met     extracted
+ff_wcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.705  6.24 to 8.32              met     extracted
+ff_wcs_high_hot    3.6         85               enable.settle_ns (ns)          18.5   at most 100               met     extracted
+ff_wcs_high_hot    3.6         85               powerdown.idd_ua (uA)          4.964  at most 20 (information)  met     extracted
 ff_wcs_high_hot    3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
 ff_wcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)   138.9  at most 1000              met     extracted
 ff_wcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)  4.965  at most 20                met     extracted
 ff_wcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)   5.274  at most 20 (information)  met     extracted
-ss_mixed_high_hot  3.6         85               ac.bw_ghz (GHz)                10.17  at least 6                met     extracted
-ss_mixed_high_hot  3.6         85               ac.gain_1g (V/V)               7.905  6.24 to 8.32              met     extracted
-ss_mixed_high_hot  3.6         85               enable.settle_ns (ns)          20.82  at most 100               met     extracted
+ss_mixed_high_hot  3.6         85               ac.bw_ghz (GHz)                8.555  at least 6                met     extracted
+ss_mixed_high_hot  3.6         85               ac.gain_1g (V/V)               7.882  6.24 to 8.32              met     extracted
+ss_mixed_high_hot  3.6         85               enable.settle_ns (ns)          20.5   at most 100               met     extracted
 ss_mixed_high_hot  3.6         85               powerdown.idd_ua (uA)          5.057  at most 20 (information)  met     extracted
 ss_mixed_high_hot  3.6         85               powerdown.vce_max (V)          1.33   at most 1.5               met     extracted
 ss_mixed_high_hot  3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
 ss_mixed_high_hot  3.6         85               powerdown_en.idd_open_ua (uA)  5.057  at most 20                met     extracted
 ss_mixed_high_hot  3.6         85               powerdown_en.idd_vil_ua (uA)   5.251  at most 20 (information)  met     extracted
 =================  ==========  ===============  =============================  =====  ========================  ======  =========
-
 
 Schematic run and the operating point of the enable bench
 ---------------------------------------------------------
