@@ -416,7 +416,7 @@ xs3_midn        62.96    62.81    64.29          +1.33
 xs1_tail        175.28   172.83   184.98         +9.70
 xs2_tail        175.07   172.63   182.39         +7.32
 xs3_tail        174.77   172.23   181.97         +7.20
-CELL.wiring_fF  2291.05  2032.52  8358.60        +6067.56
+CELL.wiring_fF  2291.86  2033.32  8358.82        +6066.96
 ==============  =======  =======  =============  =============
 
 Each figure is the sum of every capacitor on the net's pieces (``NET__*``),

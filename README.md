@@ -167,9 +167,9 @@ On a fresh machine:
 | `make model` | compiles model/fixgain.va into build/model/fixgain.osdi |
 | `make test` | the layout, the model, the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
 
-A clean `.ci/run` takes about 13 minutes on eight cores: 12 min 53 s on a
-clean clone of commit 4ee74e3 with an empty HOME, the last such run before
-the stability benches were added.
+A clean `.ci/run` takes about 15 minutes on eight cores: 14 min 36 s on a
+clean clone of commit ebeb5a4 with an empty HOME, the last such run before
+the fill and the LEF abstract were added.
 
 While designing, `make corners` runs every bench at all three corners,
 `make crossings` runs the shortest benches at the crossings of the supply,
