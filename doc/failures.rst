@@ -428,8 +428,8 @@ CI on a clean clone failed the tran bench at ss, 3.6 V, 85 C: no operating
 point, after dynamic gmin stepping, true gmin stepping and source stepping
 had each failed, so the vce_max row had no value. The same commit had passed
 here. We reran the deck that CI's sign-off wrote, with its own extraction,
-and it failed the same way. In 56 copies of that deck at temperatures a few
-hundredths of a degree apart it failed once.
+and it failed the same way. In 56 copies of that deck at temperatures 0.05
+to 0.1 C apart, from 84.0 to 86.0 C, it failed once, at 85.0 C.
 
 - With ``set ngdebug`` the log shows NaN at the input node after the first
   iteration. Dynamic gmin stepping then fails at its first step (1e-3 S on

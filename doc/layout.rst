@@ -40,7 +40,7 @@ OUTP    Metal5     right edge, upper side
 OUTN    Metal5     right edge, lower side
 VCC     TopMetal1  bottom bus, at the middle stage's left edge
 VSS     TopMetal2  bus under the tails, at the middle stage's tail
-IREF    Metal3     riser between the bias block and the first stage
+IREF    Metal2     left edge, the bias block's switch bar
 EN      Metal3     left edge, beside the bias block
 ======  =========  ==============================================
 
@@ -48,7 +48,7 @@ Abstract
 --------
 
 ``make lef`` runs ``scripts/write_lef.py`` after ``make layout`` and writes
-the LEF abstract ``lef/fixgain.lef`` from the drawn GDS. Each pin is the drawn
+the LEF abstract ``lef/fixgain.lef`` from the filled GDS. Each pin is the drawn
 metal under its label, narrowed to the pin shape that the layout draws there.
 VCC and VSS are therefore reached at the middle stage, where the strap solve
 feeds them, and the signal ports at their labels. Every pin sits on an edge
