@@ -440,16 +440,21 @@ to 0.1 C apart, from 84.0 to 86.0 C, it failed once, at 85.0 C.
   stalled between 1e-11 and 2e-11 S until its step size ran out.
 - The NaN comes from the 36 array-end dummies. With them deleted from a copy
   of a mismatch deck, the plain Newton solve converged with no NaN and no
-  gmin stepping. One kit npn13G2 with self-heating, alone between two
-  sources, also needs gmin stepping. With ``selft=0`` it converges directly.
-  The extracted netlist cannot carry ``selft=0``, and the dummies stay as
-  drawn because the plan puts them at the array ends.
-- Options that only change the path (``rshunt`` from 1e8 to 1e12 ohm,
-  ``itl1`` and ``itl2`` up to 500, ``gminfactor`` 3 and 30, ``noopiter``,
-  KLU) did not make dynamic gmin stepping succeed in the mismatch deck. The
-  transient operating point, tried as the last resort with a 2 us run and a
-  200 ns supply ramp, "finished successfully" with the macro drawing
-  -0.16 mA, so it stays off.
+  gmin stepping. One kit npn13G2, alone between two sources at VBE = 0.8 V,
+  prints the same NaN and needs gmin stepping with self-heating on, and
+  converges directly with ``selft=0``. The extracted netlist cannot carry
+  ``selft=0``, and the dummies stay as drawn because the plan puts them at
+  the array ends.
+- In the mismatch deck, dynamic gmin stepping still failed with ``rshunt``
+  from 1e8 to 1e12 ohm, ``itl2`` at 200 and 500, ``gminfactor`` 3,
+  ``noopiter`` and a junction gmin from 1e-11 to 1e-9 S. In the failing tran
+  deck, ``itl1`` at 500 and fixed gmin or source steps also failed, while
+  ``gminfactor`` 3 or 30, KLU, a junction gmin of 1e-10 S and ``rshunt`` of
+  1e9 ohm each converged. Those options only change the path, so each such
+  success says little about another netlist ordering. The transient
+  operating point, tried as the last resort with a 2 us run and a 200 ns
+  supply ramp, "finished successfully" with the macro drawing -0.16 mA, so
+  it stays off.
 
 Fix: the enabled hints set ``.option gmin=1e-9``, so true gmin stepping
 stops at 1e-9 S, well above the stall. The failing deck converged, with

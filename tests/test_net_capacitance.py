@@ -80,6 +80,17 @@ def test_configuration_copy_needs_its_layout_line_once(tmp_path, monkeypatch):
             wiring_configs.copy(broken, "build/gds/other.gds", "copy.toml")
 
 
+def test_fill_metal_copy_gives_the_tiles_a_dc_path(tmp_path, monkeypatch):
+    monkeypatch.setattr(wiring_configs, "ROOT", tmp_path)
+    text = (ROOT / wiring_configs.CONFIG).read_text()
+    wiring_configs.copy(text, "build/gds/other.gds", "copy.toml", wiring_configs.FLOATING)
+    copied = (tmp_path / "copy.toml").read_text()
+    assert "rshunt=1e12" in copied and wiring_configs.OPTIONS not in copied
+    with pytest.raises(wiring_configs.ConfigError, match="once"):
+        wiring_configs.copy(text.replace(wiring_configs.OPTIONS, ""), "build/gds/other.gds", "copy.toml",
+                            wiring_configs.FLOATING)
+
+
 def test_metal_fill_moves_only_from_a_filled_layout(tmp_path, monkeypatch):
     monkeypatch.setattr(wiring_configs, "ROOT", tmp_path)
     with pytest.raises(wiring_configs.ConfigError, match="cannot read"):
