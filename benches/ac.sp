@@ -2,6 +2,8 @@ fixgain ac: gain at 1 GHz, bandwidth, output offset
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
+* moved by the common-mode range rows
+.param vcm={vdd-1.8+vcm_offset}
 .include hints_enabled.inc
 ven en_src 0 {vdd}
 vdiff drive 0 dc 0 ac 1

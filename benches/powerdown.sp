@@ -2,6 +2,8 @@ fixgain powerdown: supply current and highest HBT VCE with EN low
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
+* moved by the common-mode range rows
+.param vcm={vdd-1.8+vcm_offset}
 .include vce.inc
 .include hints_powerdown.inc
 ven en_src 0 0

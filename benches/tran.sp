@@ -2,6 +2,8 @@ fixgain tran: 1 GHz gain at 250 mVppd output, highest VCE
 
 .option num_threads=1 reltol=1e-4
 .include fixture.inc
+* moved by the common-mode range rows
+.param vcm={vdd-1.8+vcm_offset}
 .include hints_enabled.inc
 .include vce.inc
 ven en_src 0 {vdd}
