@@ -53,10 +53,11 @@ xdumn6 VCC MIDN MIDN VSS npn13G2 Nx=1
 * Vdsat 0.18 V, so saturated at the 0.2 V of 3.0 V and 0 C
 xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=84
 
-* cross-coupled neutralisation, 105 fF
-* about three times the pair's 30 fF Cbc: cancels its Miller charge at a gain of 2
-xcnp OUTP INP cap_cmim w=15.2u l=4.6u
-xcnn OUTN INN cap_cmim w=15.2u l=4.6u
+* cross-coupled neutralisation, 95 fF
+* a little under the 105 fF (three Cbc) that cancels the Miller charge at a
+* gain of 2; with 105 fF a step from an emitter-follower source overshot 2.6%
+xcnp OUTP INP cap_cmim w=13.75u l=4.6u
+xcnn OUTN INN cap_cmim w=13.75u l=4.6u
 
 * power-down bleed, 1 to 4 uA at 3.6 V and 85 C
 * keeps pair VCE under 1.5 V with EN low
@@ -65,7 +66,7 @@ xrbleed TAIL VSS VSS rhigh w=0.5u l=31u b=9
 .ends gain_stage
 
 * first stage, driven from the source: the gain stage with its
-* neutralisation cut to 30 fF, every other line as in gain_stage
+* neutralisation cut to 30 fF and common-mode damping at its inputs
 .subckt gain_stage_first VCC VSS INP INN OUTP OUTN BIAS
 
 * input pair, 2.1 mA a side, 131 uA an emitter
@@ -102,6 +103,15 @@ xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=84
 * the input impedance positive; at 105 fF it fell to -277 ohm
 xcnp OUTP INP cap_cmim w=4.25u l=4.6u
 xcnn OUTN INN cap_cmim w=4.25u l=4.6u
+
+* common-mode damping, 800 ohm above 0.8 GHz
+* Each input goes to the mid node of the other side's stack, which follows
+* the input for the difference, so only the common mode loads the input.
+* 0.25 pF blocks the 0.95 V between input and mid node.
+xrdp INP DP VSS rppd w=2u l=5.9u
+xcdp DP MIDN cap_cmim w=14.1u l=11.7u
+xrdn INN DN VSS rppd w=2u l=5.9u
+xcdn DN MIDP cap_cmim w=14.1u l=11.7u
 
 * power-down bleed, 1 to 4 uA at 3.6 V and 85 C
 * keeps pair VCE under 1.5 V with EN low

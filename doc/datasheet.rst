@@ -407,7 +407,7 @@ Layout
 
 .. layout:begin
 
-The tile is 528.04 um by 76.41 um (40348 um2), with its origin at the lower left corner. It may be flipped about either axis, but not turned. These figures and the pin table are those of the LEF abstract ``lef/fixgain.lef``, written here by scripts/datasheet_table.py (``make datasheet``).
+The tile is 537.84 um by 76.41 um (41096 um2), with its origin at the lower left corner. It may be flipped about either axis, but not turned. These figures and the pin table are those of the LEF abstract ``lef/fixgain.lef``, written here by scripts/datasheet_table.py (``make datasheet``).
 
 .. list-table::
    :header-rows: 1
@@ -423,13 +423,13 @@ The tile is 528.04 um by 76.41 um (40348 um2), with its origin at the lower left
      - POWER
      - TopMetal1
      - bottom, 0.3 um inside
-     - x 170.6 to 173.6
+     - x 186.2 to 189.2
    * - VSS
      - INOUT
      - GROUND
      - TopMetal2
      - bottom, 4.3 um inside
-     - x 270.79 to 273.79
+     - x 283.49 to 286.49
    * - INP
      - INPUT
      - ANALOG
@@ -467,7 +467,7 @@ The tile is 528.04 um by 76.41 um (40348 um2), with its origin at the lower left
      - left
      - y 5.92 to 7.12
 
-VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 170.6 to 173.6 um, and no other TopMetal1 of the tile lies between it and that edge, so a TopMetal1 strap from the bottom reaches it. VSS lies 4.3 um inside the bottom edge on TopMetal2, at x 270.79 to 273.79 um, and no other TopMetal2 of the tile lies between it and that edge, so a TopMetal2 strap from the bottom reaches it.
+VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 186.2 to 189.2 um, and no other TopMetal1 of the tile lies between it and that edge, so a TopMetal1 strap from the bottom reaches it. VSS lies 4.3 um inside the bottom edge on TopMetal2, at x 283.49 to 286.49 um, and no other TopMetal2 of the tile lies between it and that edge, so a TopMetal2 strap from the bottom reaches it.
 
 .. layout:end
 

@@ -33,10 +33,14 @@ CAP_X = {
     # 30 fF, about the pair's Cbc and track coupling; from 34 fF the real
     # part of the input impedance goes negative
     "s1": 4.25,
-    # 105 fF, about three Cbc: cancels the Miller charge at a gain of 2
-    "s2": 15.2,
-    "s3": 15.2,
+    # 95 fF, a little under the three Cbc that cancel the Miller charge at a
+    # gain of 2, for the step from an emitter-follower source
+    "s2": 13.75,
+    "s3": 13.75,
 }
+
+# the stage that faces the source carries the common-mode damping
+DAMPED = "s1"
 
 STAGE_GAP = 4.0
 BIAS_GAP = 4.0
@@ -91,7 +95,7 @@ def draw(layout, network):
     stages, stage_pins, lefts = [], [], []
     x = block.width + BIAS_GAP
     for name in STAGES:
-        stage = gain_stage.draw(layout, network, name, CAP_X[name])
+        stage = gain_stage.draw(layout, network, name, CAP_X[name], damping=name == DAMPED)
         kit.place(top, stage.cell, x, 0)
         shift = pya.DCplxTrans(pya.DVector(x, 0))
         stages.append(stage)

@@ -110,6 +110,28 @@ FEED_WIDTH = 5.0
 STRIP = 1.64
 EDGE_AFTER_ARRAY = 0.6 + STRIP + 1.64 + TOP_WIDTH
 
+# Common-mode damping of the first stage, in a strip at its left edge.  Each
+# input's rppd lies along the channel between the input feeds, on its own
+# feed's side, and a TopMetal1 strap takes its far end across the channel to a
+# MIM in the other half, whose bottom plate sits on that half's middle track:
+# the other side's middle node.  The long part of each branch is the strap,
+# behind the resistor, so that its capacitance stays off the middle node.
+DAMPING_WIDTH = 15.6
+DAMPING_RESISTOR = {"w": "2u", "l": "5.9u"}
+DAMPING_CAP = {"w": "14.1u", "l": "11.7u"}
+# resistor bodies: the first's left end, the second's step to the right, the
+# body's centre line from the channel centre
+DAMPING_BODY_LEFT = TOP_WIDTH + 2.0
+DAMPING_STEP = 4.0
+DAMPING_BODY_Y = 1.7
+# MIM: left edge 1.64 um of TopMetal1 space clear of the supply vertical, and
+# between the input feed and the supply rail's TopMetal1
+DAMPING_MIM_LEFT = TOP_WIDTH + 1.7 - 0.15
+DAMPING_MIM_Y = 9.7
+# bottom plate tab above the MIM, where the middle track climbs to Metal5
+DAMPING_TAB = (15.5, 17.3)
+DAMPING_TAB_TOP = 24.0
+
 # tail straps from the channel, at these gaps
 TAIL_GAPS = (4, 7, 9, 12)
 
@@ -391,7 +413,7 @@ def draw_joins(cell, halves, origin, network, name):
 METAL_ORDER = {metal: number for number, metal in enumerate(kit.METALS)}
 
 
-def draw_ends(cell, layout, halves, origin, width, network, name, cap_x):
+def draw_ends(cell, layout, halves, origin, width, network, name, cap_x, left=0.0):
     """Neutralisation at the left end of the array, the input tracks out to the
     left edge and the output tracks round to the right edge.  Returns the
     stage's input and output access shapes and the far ends of every line."""
@@ -434,7 +456,8 @@ def draw_ends(cell, layout, halves, origin, width, network, name, cap_x):
     # left end, outward from the array: INP's capacitor on the upper input
     # track, its top strapped to OUTP (lower out, side n), then INN's on the lower
     # input track, its top strapped to OUTN (upper out, side p)
-    left_caps = [(CAP_LEFT - CAP_MARGIN + cap_pitch(cap_x), upper, lower), (CAP_LEFT - CAP_MARGIN, lower, upper)]
+    first_slot = left + CAP_LEFT - CAP_MARGIN
+    left_caps = [(first_slot + cap_pitch(cap_x), upper, lower), (first_slot, lower, upper)]
     for x, input_half, output_half in left_caps:
         strip = capacitor(x, input_half, output_half, "right")
         output_side = output_half.first
@@ -491,15 +514,72 @@ def draw_ends(cell, layout, halves, origin, width, network, name, cap_x):
     return pins, ends
 
 
-def draw(layout, network, name, cap_x):
-    """One stage, its neutralisation plates cap_x wide."""
+def draw_damping(cell, layout, halves, origin):
+    """The first stage's common-mode damping: each input through an rppd and a
+    MIM to the other side's middle node, in the strip left of the neutralisation."""
+    resistor = kit.pcell(layout, "rppd", **DAMPING_RESISTOR)
+    cap = kit.pcell(layout, "cmim", **DAMPING_CAP)
+    terminals = [polygon.bbox().to_dtype(layout.dbu)
+                 for polygon in pya.Region(resistor.begin_shapes_rec(kit.layer(layout, "Metal1"))).each()]
+    if len(terminals) != 2:
+        raise ValueError(f"the rppd PCell has {len(terminals)} Metal1 terminals, expected 2")
+    mim = pya.Region(cap.begin_shapes_rec(kit.layer(layout, "MIM"))).bbox().to_dtype(layout.dbu)
+    body = float(DAMPING_RESISTOR["l"].rstrip("u"))
+    in_low, in_high, in_metal = TRACKS["in"]
+    mid_low, mid_high, mid_metal = TRACKS["mid"]
+    feed_field = (in_low + 0.7, in_low + 2.1)
+
+    upper, lower = halves
+    for step, half, other in ((0.0, upper, lower), (DAMPING_STEP, lower, upper)):
+        # body along x, turned from the PCell's y; its width is the PCell's x
+        right = DAMPING_BODY_LEFT + step + body
+        low, high = half.span(DAMPING_BODY_Y - 1.0, DAMPING_BODY_Y + 1.0)
+        turn = pya.DCplxTrans(1.0, 90, False, pya.DVector(right, low))
+        kit.place(cell, resistor, right, low, 90)
+        near, far = sorted((turn * terminal for terminal in terminals), key=lambda shape: shape.left)
+
+        # near end up or down into its own input feed
+        stub = (near.right - 1.2, near.right)
+        kit.box(cell, "Metal1", stub[0], low, stub[1], high)
+        feed_low, feed_high = half.span(*feed_field)
+        bottom, top = half.span(DAMPING_BODY_Y, feed_field[1] + 0.1)
+        kit.box(cell, "Metal1", stub[0], bottom, stub[1], top)
+        kit.via(cell, stub[0] + 0.1, feed_low, stub[1] - 0.1, feed_high, "Metal1", in_metal)
+
+        # far end up to TopMetal1 beside the body
+        field = (far.right + 0.2, far.right + 1.5)
+        kit.box(cell, "Metal1", far.left, low, field[1] + 0.05, high)
+        field_low, field_high = half.span(DAMPING_BODY_Y - 0.65, DAMPING_BODY_Y + 0.65)
+        kit.via(cell, field[0], field_low, field[1], field_high, "Metal1", "TopMetal1")
+
+        # MIM in the other half, its top plate reached by the strap
+        mim_low, mim_high = other.span(DAMPING_MIM_Y, DAMPING_MIM_Y + mim.height())
+        kit.place(cell, cap, DAMPING_MIM_LEFT - mim.left, mim_low - mim.bottom)
+        middle = (field[0] + field[1]) / 2
+        strap_low, strap_high = sorted((half.y(DAMPING_BODY_Y + 1.07), other.y(DAMPING_MIM_Y + 1.0)))
+        kit.box(cell, "TopMetal1", middle - 0.82, strap_low, middle + 0.82, strap_high)
+
+        # bottom plate onto the other half's middle track, through a tab above the MIM
+        dummy = column_x(origin, -1)
+        other.rect(mid_metal, DAMPING_TAB[0], mid_low, dummy, mid_high)
+        other.rect(mid_metal, DAMPING_TAB[0], mid_low, DAMPING_TAB[1], DAMPING_TAB_TOP)
+        plate_edge = DAMPING_MIM_Y + mim.height() + 0.4
+        other.rect("Metal5", DAMPING_TAB[0], plate_edge, DAMPING_TAB[1], DAMPING_TAB_TOP)
+        tab_low, tab_high = other.span(plate_edge + 0.5, DAMPING_TAB_TOP - 0.2)
+        kit.via(cell, DAMPING_TAB[0] + 0.15, tab_low, DAMPING_TAB[1] - 0.15, tab_high, mid_metal, "Metal5")
+
+
+def draw(layout, network, name, cap_x, damping=False):
+    """One stage, its neutralisation plates cap_x wide, with the common-mode
+    damping strip at its left edge if damping is set."""
     cell = layout.create_cell(f"gain_stage_{name}")
     hbt = kit.pcell(layout, "npn13G2", Nx=1)
 
     # vertical plan, from the bottom: tail block, lower rail, array, upper rail
     centre = kit.snap(tail.HEIGHT + RAIL_EDGE)
     height = kit.snap(centre + RAIL_EDGE)
-    origin = CAP_LEFT + 2 * cap_pitch(cap_x) - CAP_MARGIN + 0.2 - HBT_LEFT
+    left = DAMPING_WIDTH if damping else 0.0
+    origin = left + CAP_LEFT + 2 * cap_pitch(cap_x) - CAP_MARGIN + 0.2 - HBT_LEFT
     array_right = column_x(origin, COLUMNS) + HBT_RIGHT
     width = kit.snap(max(array_right + EDGE_AFTER_ARRAY, centre_x(origin) + tail.REACH))
 
@@ -529,7 +609,9 @@ def draw(layout, network, name, cap_x):
 
     # joins at the centre, capacitors and ports at the ends
     joins = draw_joins(cell, halves, origin, network, name)
-    pins, ends = draw_ends(cell, layout, halves, origin, width, network, name, cap_x)
+    pins, ends = draw_ends(cell, layout, halves, origin, width, network, name, cap_x, left)
+    if damping:
+        draw_damping(cell, layout, halves, origin)
 
     # lines along the array, for the strap report
     upper, lower = halves

@@ -24,6 +24,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    "MIM": (36, 0),
     "prBoundary": (189, 4),
 }
 PIN, LABEL = 2, 25

@@ -93,7 +93,8 @@ def test_metal_fill_clear_of_the_capacitors(filled, number):
     layout, top = filled
     mim = region(layout, top, *fill.LAYERS["MIM"])
     placed = region(layout, top, number, fill.FILLER)
-    assert mim.count() == 6 and not placed.is_empty()
+    # six neutralisation capacitors and stage 1's two damping capacitors
+    assert mim.count() == 8 and not placed.is_empty()
     assert (placed & fill.grown(mim, fill.MIM_MARGIN)).is_empty()
 
 

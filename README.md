@@ -44,12 +44,12 @@ describes the drawing and its checks.
 ## Ports
 
 <!-- ports:begin -->
-Layer and edge are those of the LEF abstract `lef/fixgain.lef`, in a tile of 528.04 um by 76.41 um. This table is written by `scripts/results_table.py` (`make readme`) from that file.
+Layer and edge are those of the LEF abstract `lef/fixgain.lef`, in a tile of 537.84 um by 76.41 um. This table is written by `scripts/results_table.py` (`make readme`) from that file.
 
 | Port | Direction | Level | Layer | Edge | Along the edge (um) | Notes |
 |---|---|---|---|---|---|---|
-| VCC | supply | 3.0 to 3.6 V | TopMetal1 | bottom, 0.3 um inside | x 170.6 to 173.6 | one supply for the whole macro |
-| VSS | ground | 0 V | TopMetal2 | bottom, 4.3 um inside | x 270.79 to 273.79 | substrate tie |
+| VCC | supply | 3.0 to 3.6 V | TopMetal1 | bottom, 0.3 um inside | x 186.2 to 189.2 | one supply for the whole macro |
+| VSS | ground | 0 V | TopMetal2 | bottom, 4.3 um inside | x 283.49 to 286.49 | substrate tie |
 | INP | input | CM at VCC - 1.8 V | Metal5 | left | y 50.415 to 53.415 | from a 100 ohm differential source |
 | INN | input | CM at VCC - 1.8 V | Metal5 | left | y 40.495 to 43.495 | from a 100 ohm differential source |
 | OUTP | output | CM near VCC - 2 VBE | Metal5 | right | y 50.415 to 53.415 | each loaded by 200 fF |
