@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all typical corners crossings layout lef wiring model straps feeds picture records test unit signoff pending readme datasheet clean
+.PHONY: all typical corners crossings layout lef wiring model straps feeds picture records sources test unit signoff pending readme datasheet clean
 
 all: typical
 
@@ -44,6 +44,19 @@ records: layout model
 	cat build/records/run/spec/table.md; \
 	$(PYTHON) scripts/plot_records.py build/records/fixgain_records.toml build/records/run doc || status=$$?; \
 	$(PYTHON) scripts/plot_model_records.py build/records/run build/signoff/fixgain/spec/values.csv doc || status=$$?; \
+	exit $$status
+
+# The macro against its source, outside CI: series R and L a side and an
+# npn13G2 emitter follower, with a step, the loop resistance and two kicks
+# at the three corners, into doc/records/sources.csv and doc/sources.rst.
+sources: layout model
+	set -e; arguments=$$($(PYTHON) scripts/sources_config.py); \
+	signoff validate build/sources/fixgain_sources.toml; \
+	version=$$(signoff --version); \
+	status=0; \
+	signoff sim build/sources/fixgain_sources.toml $$arguments -j 3 --out build/sources/run || status=$$?; \
+	cat build/sources/run/spec/table.md; \
+	$(PYTHON) scripts/sources_table.py build/sources/fixgain_sources.toml build/sources/run "$$version" doc || status=$$?; \
 	exit $$status
 
 # the drawn macro, its strap record and its inner nets, then the filled macro
