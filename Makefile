@@ -27,7 +27,7 @@ crossings: layout
 	set -e; corners=$$($(PYTHON) scripts/crossings_config.py); \
 	signoff validate build/crossings/fixgain_crossings.toml; \
 	status=0; \
-	signoff sim build/crossings/fixgain_crossings.toml ac powerdown powerdown_en enable --corner $$corners -j $(JOBS) --out build/crossings/run || status=$$?; \
+	signoff sim build/crossings/fixgain_crossings.toml ac stability powerdown powerdown_en enable --corner $$corners -j $(JOBS) --out build/crossings/run || status=$$?; \
 	cat build/crossings/run/spec/table.md; \
 	$(PYTHON) scripts/crossings_table.py build/crossings/fixgain_crossings.toml build/crossings/run/spec/values.csv > build/crossings/table.rst; \
 	exit $$status

@@ -53,11 +53,10 @@ xdumn6 VCC MIDN MIDN VSS npn13G2 Nx=1
 * Vdsat 0.18 V, so saturated at the 0.2 V of 3.0 V and 0 C
 xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=84
 
-* cross-coupled neutralisation, 95 fF
-* a little under the 105 fF (three Cbc) that cancels the Miller charge at a
-* gain of 2; with 105 fF a step from an emitter-follower source overshot 2.6%
-xcnp OUTP INP cap_cmim w=13.75u l=4.6u
-xcnn OUTN INN cap_cmim w=13.75u l=4.6u
+* cross-coupled neutralisation, 105 fF
+* about three times the pair's 30 fF Cbc: cancels its Miller charge at a gain of 2
+xcnp OUTP INP cap_cmim w=15.2u l=4.6u
+xcnn OUTN INN cap_cmim w=15.2u l=4.6u
 
 * power-down bleed, 1 to 4 uA at 3.6 V and 85 C
 * keeps pair VCE under 1.5 V with EN low

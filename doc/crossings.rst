@@ -6,8 +6,10 @@ sense and with one end of each range (tt at 3.3 V and 27 C, ss_cold at 3.0 V
 and 0 C, ff_hot at 3.6 V and 85 C). Before those corners count as closed, the
 shortest bench of each block was run once, outside CI, at the crossings that
 the specification's ranges of 3.0 to 3.6 V and 0 to 85 C allow. The ac bench
-stands for the gain stages, and the powerdown and enable benches stand for the
-bias block, with the powerdown_en bench for the EN input. The table on this
+stands for the gain stages, the stability bench for the neutralisation and
+the first stage's common-mode damping (whose rppd is slowest where the HBTs
+are fast), and the powerdown and enable benches stand for the bias block,
+with the powerdown_en bench for the EN input. The table on this
 page is from the extracted layout of the filled
 macro. The same target ran once on the schematic before the layout existed,
 and that run is summarised at the end.
@@ -22,21 +24,21 @@ The run is one make target::
 It writes ``build/crossings/fixgain_crossings.toml`` with
 ``scripts/crossings_config.py`` and then runs::
 
-    signoff sim build/crossings/fixgain_crossings.toml ac powerdown powerdown_en enable \
+    signoff sim build/crossings/fixgain_crossings.toml ac stability powerdown powerdown_en enable \
         --corner ff_low_cold,ff_low_hot,ss_high_cold,ss_high_hot,ss_bcs_low_cold,ss_bcs_low_hot,ss_bcs_high_cold,ss_bcs_high_hot,ff_wcs_low_cold,ff_wcs_low_hot,ff_wcs_high_cold,ff_wcs_high_hot,ss_mixed_high_hot \
         -j 8 --out build/crossings/run
 
 The table of ``build/crossings/run/spec/table.md`` is printed at the end, and
 ``scripts/crossings_table.py`` writes the reStructuredText table below into
 ``build/crossings/table.rst``, one line for each figure, with the locked rows
-on the same figure joined into one limit. The target draws the layout first
-and took 19 minutes on eight cores.
+on the same figure joined into one limit. The target draws the layout first.
+Its last run shared the machine with other runs and was not timed.
 
 The written configuration copies the macro's cell, the ``[spice]`` options
-and the four benches from the main sign-off configuration, so it simulates
+and the five benches from the main sign-off configuration, so it simulates
 whatever that configuration simulates, which is now the macro extracted with
 its wire resistance. The model's cells stay out, since no deck of the three
-uses them. It carries the rows of the four benches, locked and the
+uses them. It carries the rows of the five benches, locked and the
 project's, with their limits, without mismatch samples and without a corner,
 supply or temperature of their own. The rows bound to one corner, the typical
 gain of at least 6.5 V/V at tt and the power-down currents at ff_hot, are
@@ -67,7 +69,7 @@ The resistor, capacitor and HBT corners move together, except at
 ss_mixed_high_hot. There fast HBTs leak most while slow resistors give the
 least bleed, which is the hardest case for the power-down VCE. Each MOS corner set
 against the other passives and HBT runs at both supply ends and both
-temperature ends, because the three benches are not hardest at the same end
+temperature ends, because the benches are not hardest at the same end
 (tail headroom and bandwidth suffer at 3.0 V, while power-down leakage and VCE
 grow at 3.6 V and 85 C).
 
@@ -77,141 +79,168 @@ Results
 Every figure below meets its limit at every crossing. The table was written
 by ``scripts/crossings_table.py`` from ``make crossings`` on the filled macro
 extracted with its wire resistance, with 30 fF of neutralisation a side in
-the first stage and 105 fF in the others, the EN pull-down and the stage-1
-power-down clamp.
+the first stage and 105 fF in the others, the EN pull-down, the stage-1
+power-down clamp and the first stage's common-mode damping.
 
-The gain at 1 GHz stays between 7.705 and 7.916 V/V. Against the typical
-7.856 V/V of ``signoff run signoff/fixgain.toml`` on the same macro, that is
+=================  ==========  ===============  =================================  =====  ========================  ======  =========
+Corner             Supply (V)  Temperature (C)  Figure                             Value  Limit                     Status  Netlist
+=================  ==========  ===============  =================================  =====  ========================  ======  =========
+ff_low_cold        3           0                ac.bw_ghz (GHz)                    8.745  at least 6                met     extracted
+ff_low_cold        3           0                ac.gain_1g (V/V)                   7.915  6.24 to 8.32              met     extracted
+ff_low_cold        3           0                enable.settle_ns (ns)              19.93  at most 100               met     extracted
+ff_low_cold        3           0                powerdown.idd_ua (uA)              3.538  at most 20 (information)  met     extracted
+ff_low_cold        3           0                powerdown.vce_max (V)              1.193  at most 1.5               met     extracted
+ff_low_cold        3           0                powerdown_en.en_open_mv (mV)       95.73  at most 1000              met     extracted
+ff_low_cold        3           0                powerdown_en.idd_open_ua (uA)      3.538  at most 20                met     extracted
+ff_low_cold        3           0                powerdown_en.idd_vil_ua (uA)       3.804  at most 20 (information)  met     extracted
+ff_low_cold        3           0                stability.zin_cm_re_min_ohm (ohm)  2.799  at least 0                met     extracted
+ff_low_cold        3           0                stability.zin_re_min_ohm (ohm)     3.591  at least 0                met     extracted
+ff_low_hot         3           85               ac.bw_ghz (GHz)                    7.384  at least 6                met     extracted
+ff_low_hot         3           85               ac.gain_1g (V/V)                   7.871  6.24 to 8.32              met     extracted
+ff_low_hot         3           85               enable.settle_ns (ns)              20     at most 100               met     extracted
+ff_low_hot         3           85               powerdown.idd_ua (uA)              5.73   at most 20 (information)  met     extracted
+ff_low_hot         3           85               powerdown.vce_max (V)              1.333  at most 1.5               met     extracted
+ff_low_hot         3           85               powerdown_en.en_open_mv (mV)       136.8  at most 1000              met     extracted
+ff_low_hot         3           85               powerdown_en.idd_open_ua (uA)      5.73   at most 20                met     extracted
+ff_low_hot         3           85               powerdown_en.idd_vil_ua (uA)       6.035  at most 20 (information)  met     extracted
+ff_low_hot         3           85               stability.zin_cm_re_min_ohm (ohm)  2.992  at least 0                met     extracted
+ff_low_hot         3           85               stability.zin_re_min_ohm (ohm)     3.744  at least 0                met     extracted
+ss_high_cold       3.6         0                ac.bw_ghz (GHz)                    7.987  at least 6                met     extracted
+ss_high_cold       3.6         0                ac.gain_1g (V/V)                   7.813  6.24 to 8.32              met     extracted
+ss_high_cold       3.6         0                enable.settle_ns (ns)              20.38  at most 100               met     extracted
+ss_high_cold       3.6         0                powerdown.idd_ua (uA)              3.378  at most 20 (information)  met     extracted
+ss_high_cold       3.6         0                powerdown.vce_max (V)              1.176  at most 1.5               met     extracted
+ss_high_cold       3.6         0                powerdown_en.en_open_mv (mV)       123.5  at most 1000              met     extracted
+ss_high_cold       3.6         0                powerdown_en.idd_open_ua (uA)      3.378  at most 20                met     extracted
+ss_high_cold       3.6         0                powerdown_en.idd_vil_ua (uA)       3.53   at most 20 (information)  met     extracted
+ss_high_cold       3.6         0                stability.zin_cm_re_min_ohm (ohm)  2.85   at least 0                met     extracted
+ss_high_cold       3.6         0                stability.zin_re_min_ohm (ohm)     4.4    at least 0                met     extracted
+ss_high_hot        3.6         85               ac.bw_ghz (GHz)                    6.719  at least 6                met     extracted
+ss_high_hot        3.6         85               ac.gain_1g (V/V)                   7.703  6.24 to 8.32              met     extracted
+ss_high_hot        3.6         85               enable.settle_ns (ns)              20.37  at most 100               met     extracted
+ss_high_hot        3.6         85               powerdown.idd_ua (uA)              4.951  at most 20 (information)  met     extracted
+ss_high_hot        3.6         85               powerdown.vce_max (V)              1.314  at most 1.5               met     extracted
+ss_high_hot        3.6         85               powerdown_en.en_open_mv (mV)       165.8  at most 1000              met     extracted
+ss_high_hot        3.6         85               powerdown_en.idd_open_ua (uA)      4.951  at most 20                met     extracted
+ss_high_hot        3.6         85               powerdown_en.idd_vil_ua (uA)       5.146  at most 20 (information)  met     extracted
+ss_high_hot        3.6         85               stability.zin_cm_re_min_ohm (ohm)  3.091  at least 0                met     extracted
+ss_high_hot        3.6         85               stability.zin_re_min_ohm (ohm)     4.658  at least 0                met     extracted
+ss_bcs_low_cold    3           0                ac.bw_ghz (GHz)                    8.605  at least 6                met     extracted
+ss_bcs_low_cold    3           0                ac.gain_1g (V/V)                   7.914  6.24 to 8.32              met     extracted
+ss_bcs_low_cold    3           0                enable.settle_ns (ns)              21.93  at most 100               met     extracted
+ss_bcs_low_cold    3           0                powerdown.idd_ua (uA)              3.538  at most 20 (information)  met     extracted
+ss_bcs_low_cold    3           0                powerdown.vce_max (V)              1.193  at most 1.5               met     extracted
+ss_bcs_low_cold    3           0                powerdown_en.en_open_mv (mV)       116.8  at most 1000              met     extracted
+ss_bcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)      3.538  at most 20                met     extracted
+ss_bcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)       3.688  at most 20 (information)  met     extracted
+ss_bcs_low_cold    3           0                stability.zin_cm_re_min_ohm (ohm)  2.884  at least 0                met     extracted
+ss_bcs_low_cold    3           0                stability.zin_re_min_ohm (ohm)     3.591  at least 0                met     extracted
+ss_bcs_low_hot     3           85               ac.bw_ghz (GHz)                    7.265  at least 6                met     extracted
+ss_bcs_low_hot     3           85               ac.gain_1g (V/V)                   7.87   6.24 to 8.32              met     extracted
+ss_bcs_low_hot     3           85               enable.settle_ns (ns)              22.14  at most 100               met     extracted
+ss_bcs_low_hot     3           85               powerdown.idd_ua (uA)              5.719  at most 20 (information)  met     extracted
+ss_bcs_low_hot     3           85               powerdown.vce_max (V)              1.333  at most 1.5               met     extracted
+ss_bcs_low_hot     3           85               powerdown_en.en_open_mv (mV)       164.5  at most 1000              met     extracted
+ss_bcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)      5.719  at most 20                met     extracted
+ss_bcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)       5.911  at most 20 (information)  met     extracted
+ss_bcs_low_hot     3           85               stability.zin_cm_re_min_ohm (ohm)  3.073  at least 0                met     extracted
+ss_bcs_low_hot     3           85               stability.zin_re_min_ohm (ohm)     3.74   at least 0                met     extracted
+ss_bcs_high_cold   3.6         0                ac.bw_ghz (GHz)                    9.343  at least 6                met     extracted
+ss_bcs_high_cold   3.6         0                ac.gain_1g (V/V)                   7.915  6.24 to 8.32              met     extracted
+ss_bcs_high_cold   3.6         0                enable.settle_ns (ns)              20.49  at most 100               met     extracted
+ss_bcs_high_cold   3.6         0                powerdown.idd_ua (uA)              5.634  at most 20 (information)  met     extracted
+ss_bcs_high_cold   3.6         0                powerdown.vce_max (V)              1.177  at most 1.5               met     extracted
+ss_bcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)       123.5  at most 1000              met     extracted
+ss_bcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)      5.634  at most 20                met     extracted
+ss_bcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)       5.787  at most 20 (information)  met     extracted
+ss_bcs_high_cold   3.6         0                stability.zin_cm_re_min_ohm (ohm)  2.617  at least 0                met     extracted
+ss_bcs_high_cold   3.6         0                stability.zin_re_min_ohm (ohm)     3.589  at least 0                met     extracted
+ss_bcs_high_hot    3.6         85               ac.bw_ghz (GHz)                    7.82   at least 6                met     extracted
+ss_bcs_high_hot    3.6         85               ac.gain_1g (V/V)                   7.871  6.24 to 8.32              met     extracted
+ss_bcs_high_hot    3.6         85               enable.settle_ns (ns)              20.62  at most 100               met     extracted
+ss_bcs_high_hot    3.6         85               powerdown.idd_ua (uA)              8.26   at most 20 (information)  met     extracted
+ss_bcs_high_hot    3.6         85               powerdown.vce_max (V)              1.314  at most 1.5               met     extracted
+ss_bcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)       165.8  at most 1000              met     extracted
+ss_bcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)      8.26   at most 20                met     extracted
+ss_bcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)       8.455  at most 20 (information)  met     extracted
+ss_bcs_high_hot    3.6         85               stability.zin_cm_re_min_ohm (ohm)  2.865  at least 0                met     extracted
+ss_bcs_high_hot    3.6         85               stability.zin_re_min_ohm (ohm)     3.757  at least 0                met     extracted
+ff_wcs_low_cold    3           0                ac.bw_ghz (GHz)                    7.475  at least 6                met     extracted
+ff_wcs_low_cold    3           0                ac.gain_1g (V/V)                   7.815  6.24 to 8.32              met     extracted
+ff_wcs_low_cold    3           0                enable.settle_ns (ns)              19.86  at most 100               met     extracted
+ff_wcs_low_cold    3           0                powerdown.idd_ua (uA)              2.12   at most 20 (information)  met     extracted
+ff_wcs_low_cold    3           0                powerdown.vce_max (V)              1.193  at most 1.5               met     extracted
+ff_wcs_low_cold    3           0                powerdown_en.en_open_mv (mV)       95.73  at most 1000              met     extracted
+ff_wcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)      2.12   at most 20                met     extracted
+ff_wcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)       2.387  at most 20 (information)  met     extracted
+ff_wcs_low_cold    3           0                stability.zin_cm_re_min_ohm (ohm)  2.992  at least 0                met     extracted
+ff_wcs_low_cold    3           0                stability.zin_re_min_ohm (ohm)     4.38   at least 0                met     extracted
+ff_wcs_low_hot     3           85               ac.bw_ghz (GHz)                    6.346  at least 6                met     extracted
+ff_wcs_low_hot     3           85               ac.gain_1g (V/V)                   7.705  6.24 to 8.32              met     extracted
+ff_wcs_low_hot     3           85               enable.settle_ns (ns)              19.83  at most 100               met     extracted
+ff_wcs_low_hot     3           85               powerdown.idd_ua (uA)              3.438  at most 20 (information)  met     extracted
+ff_wcs_low_hot     3           85               powerdown.vce_max (V)              1.332  at most 1.5               met     extracted
+ff_wcs_low_hot     3           85               powerdown_en.en_open_mv (mV)       136.8  at most 1000              met     extracted
+ff_wcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)      3.438  at most 20                met     extracted
+ff_wcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)       3.744  at most 20 (information)  met     extracted
+ff_wcs_low_hot     3           85               stability.zin_cm_re_min_ohm (ohm)  3.195  at least 0                met     extracted
+ff_wcs_low_hot     3           85               stability.zin_re_min_ohm (ohm)     4.625  at least 0                met     extracted
+ff_wcs_high_cold   3.6         0                ac.bw_ghz (GHz)                    8.117  at least 6                met     extracted
+ff_wcs_high_cold   3.6         0                ac.gain_1g (V/V)                   7.812  6.24 to 8.32              met     extracted
+ff_wcs_high_cold   3.6         0                enable.settle_ns (ns)              18.4   at most 100               met     extracted
+ff_wcs_high_cold   3.6         0                powerdown.idd_ua (uA)              3.378  at most 20 (information)  met     extracted
+ff_wcs_high_cold   3.6         0                powerdown.vce_max (V)              1.176  at most 1.5               met     extracted
+ff_wcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)       101    at most 1000              met     extracted
+ff_wcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)      3.378  at most 20                met     extracted
+ff_wcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)       3.647  at most 20 (information)  met     extracted
+ff_wcs_high_cold   3.6         0                stability.zin_cm_re_min_ohm (ohm)  2.654  at least 0                met     extracted
+ff_wcs_high_cold   3.6         0                stability.zin_re_min_ohm (ohm)     4.406  at least 0                met     extracted
+ff_wcs_high_hot    3.6         85               ac.bw_ghz (GHz)                    6.83   at least 6                met     extracted
+ff_wcs_high_hot    3.6         85               ac.gain_1g (V/V)                   7.702  6.24 to 8.32              met     extracted
+ff_wcs_high_hot    3.6         85               enable.settle_ns (ns)              18.3   at most 100               met     extracted
+ff_wcs_high_hot    3.6         85               powerdown.idd_ua (uA)              4.964  at most 20 (information)  met     extracted
+ff_wcs_high_hot    3.6         85               powerdown.vce_max (V)              1.314  at most 1.5               met     extracted
+ff_wcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)       138.9  at most 1000              met     extracted
+ff_wcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)      4.965  at most 20                met     extracted
+ff_wcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)       5.274  at most 20 (information)  met     extracted
+ff_wcs_high_hot    3.6         85               stability.zin_cm_re_min_ohm (ohm)  3.01   at least 0                met     extracted
+ff_wcs_high_hot    3.6         85               stability.zin_re_min_ohm (ohm)     4.667  at least 0                met     extracted
+ss_mixed_high_hot  3.6         85               ac.bw_ghz (GHz)                    8.299  at least 6                met     extracted
+ss_mixed_high_hot  3.6         85               ac.gain_1g (V/V)                   7.879  6.24 to 8.32              met     extracted
+ss_mixed_high_hot  3.6         85               enable.settle_ns (ns)              20.25  at most 100               met     extracted
+ss_mixed_high_hot  3.6         85               powerdown.idd_ua (uA)              5.057  at most 20 (information)  met     extracted
+ss_mixed_high_hot  3.6         85               powerdown.vce_max (V)              1.33   at most 1.5               met     extracted
+ss_mixed_high_hot  3.6         85               powerdown_en.en_open_mv (mV)       165.8  at most 1000              met     extracted
+ss_mixed_high_hot  3.6         85               powerdown_en.idd_open_ua (uA)      5.057  at most 20                met     extracted
+ss_mixed_high_hot  3.6         85               powerdown_en.idd_vil_ua (uA)       5.251  at most 20 (information)  met     extracted
+ss_mixed_high_hot  3.6         85               stability.zin_cm_re_min_ohm (ohm)  2.809  at least 0                met     extracted
+ss_mixed_high_hot  3.6         85               stability.zin_re_min_ohm (ohm)     2.102  at least 0                met     extracted
+=================  ==========  ===============  =================================  =====  ========================  ======  =========
+
+The gain at 1 GHz stays between 7.702 and 7.915 V/V. Against the typical
+7.854 V/V of ``signoff run signoff/fixgain.toml`` on the same macro, that is
 -1.9% to +0.8%, inside the specification's 4% window. The lowest bandwidth,
-6.53 GHz, is at ff MOS with wcs passives and HBT, 3.0 V and 85 C, above the
-6.42 GHz that the locked ss_cold corner reaches at 85 C. The power-down current
-follows the resistor corner rather than the MOS corner, since the three tail
-bleeds carry most of it, and it peaks at 8.26 uA with bcs resistors at 3.6 V
-and 85 C. The highest power-down VCE is 1.333 V, at ss MOS with bcs passives
-and HBT at 3.0 V and 85 C, with no input difference. With 200 mV of either
-sign at the source the clamp holds it at 1.256 V at most, and at 1.253 V at
-ss_mixed_high_hot. An open EN sits at 166 mV at most, and EN at 1.0 V draws
-8.46 uA at most. The slowest enable settling is 22.3 ns, at ss MOS with bcs
-passives and HBT at 3.0 V and 85 C.
+6.35 GHz, is at ff MOS with wcs passives and HBT, 3.0 V and 85 C, above the
+6.25 GHz that the locked ss_cold corner reaches at 85 C. The lowest real part
+of the differential input impedance is 2.10 ohm, near 8.5 GHz at ss MOS with
+bcs HBTs and wcs passives at 3.6 V and 85 C, and each input's with both
+driven is 2.62 ohm at least, with the damping's rppd at wcs against ff
+transistors included. The power-down current follows the resistor corner
+rather than the MOS corner, since the three tail bleeds carry most of it,
+and it peaks at 8.26 uA with bcs resistors at 3.6 V and 85 C. The highest
+power-down VCE is 1.333 V, at ss MOS with bcs passives and HBT at 3.0 V and
+85 C, with no input difference. With 200 mV of either sign at the source the
+clamp holds it at 1.256 V at most, and at 1.253 V at ss_mixed_high_hot. An
+open EN sits at 166 mV at most, and EN at 1.0 V draws 8.46 uA at most. The
+slowest enable settling is 22.1 ns, at ss MOS with bcs passives and HBT at
+3.0 V and 85 C. The rows at the ends of the input common-mode range run here
+at VCC - 1.8 V only, since the crossings configuration drops each row's own
+conditions.
 
 The enable deck at ss_bcs_high_cold found no operating point by gmin stepping
 and went on from ngspice's transient operating point. It starts in power-down
-and EN stays low for its first 3 ns, and its settling of 20.69 ns lies among
+and EN stays low for its first 3 ns, and its settling of 20.49 ns lies among
 the others, but that one figure comes from a less certain start.
-
-The first run of this target on the RC-extracted macro found no operating
-point for the powerdown bench at ss MOS with bcs passives and HBT, 3.0 V and
-85 C. The powerdown deck now starts from hints for the power-down point, and
-the design failures give the runs.
-
-=================  ==========  ===============  =============================  =====  ========================  ======  =========
-Corner             Supply (V)  Temperature (C)  Figure                         Value  Limit                     Status  Netlist
-=================  ==========  ===============  =============================  =====  ========================  ======  =========
-ff_low_cold        3           0                ac.bw_ghz (GHz)                9.079  at least 6                met     extracted
-ff_low_cold        3           0                ac.gain_1g (V/V)               7.915  6.24 to 8.32              met     extracted
-ff_low_cold        3           0                enable.settle_ns (ns)          20.09  at most 100               met     extracted
-ff_low_cold        3           0                powerdown.idd_ua (uA)          3.538  at most 20 (information)  met     extracted
-ff_low_cold        3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
-ff_low_cold        3           0                powerdown_en.en_open_mv (mV)   95.72  at most 1000              met     extracted
-ff_low_cold        3           0                powerdown_en.idd_open_ua (uA)  3.538  at most 20                met     extracted
-ff_low_cold        3           0                powerdown_en.idd_vil_ua (uA)   3.804  at most 20 (information)  met     extracted
-ff_low_hot         3           85               ac.bw_ghz (GHz)                7.637  at least 6                met     extracted
-ff_low_hot         3           85               ac.gain_1g (V/V)               7.87   6.24 to 8.32              met     extracted
-ff_low_hot         3           85               enable.settle_ns (ns)          20.23  at most 100               met     extracted
-ff_low_hot         3           85               powerdown.idd_ua (uA)          5.73   at most 20 (information)  met     extracted
-ff_low_hot         3           85               powerdown.vce_max (V)          1.333  at most 1.5               met     extracted
-ff_low_hot         3           85               powerdown_en.en_open_mv (mV)   136.8  at most 1000              met     extracted
-ff_low_hot         3           85               powerdown_en.idd_open_ua (uA)  5.73   at most 20                met     extracted
-ff_low_hot         3           85               powerdown_en.idd_vil_ua (uA)   6.035  at most 20 (information)  met     extracted
-ss_high_cold       3.6         0                ac.bw_ghz (GHz)                8.25   at least 6                met     extracted
-ss_high_cold       3.6         0                ac.gain_1g (V/V)               7.816  6.24 to 8.32              met     extracted
-ss_high_cold       3.6         0                enable.settle_ns (ns)          20.53  at most 100               met     extracted
-ss_high_cold       3.6         0                powerdown.idd_ua (uA)          3.378  at most 20 (information)  met     extracted
-ss_high_cold       3.6         0                powerdown.vce_max (V)          1.176  at most 1.5               met     extracted
-ss_high_cold       3.6         0                powerdown_en.en_open_mv (mV)   123.5  at most 1000              met     extracted
-ss_high_cold       3.6         0                powerdown_en.idd_open_ua (uA)  3.378  at most 20                met     extracted
-ss_high_cold       3.6         0                powerdown_en.idd_vil_ua (uA)   3.53   at most 20 (information)  met     extracted
-ss_high_hot        3.6         85               ac.bw_ghz (GHz)                6.918  at least 6                met     extracted
-ss_high_hot        3.6         85               ac.gain_1g (V/V)               7.706  6.24 to 8.32              met     extracted
-ss_high_hot        3.6         85               enable.settle_ns (ns)          20.6   at most 100               met     extracted
-ss_high_hot        3.6         85               powerdown.idd_ua (uA)          4.951  at most 20 (information)  met     extracted
-ss_high_hot        3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
-ss_high_hot        3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
-ss_high_hot        3.6         85               powerdown_en.idd_open_ua (uA)  4.951  at most 20                met     extracted
-ss_high_hot        3.6         85               powerdown_en.idd_vil_ua (uA)   5.146  at most 20 (information)  met     extracted
-ss_bcs_low_cold    3           0                ac.bw_ghz (GHz)                8.929  at least 6                met     extracted
-ss_bcs_low_cold    3           0                ac.gain_1g (V/V)               7.915  6.24 to 8.32              met     extracted
-ss_bcs_low_cold    3           0                enable.settle_ns (ns)          22.08  at most 100               met     extracted
-ss_bcs_low_cold    3           0                powerdown.idd_ua (uA)          3.538  at most 20 (information)  met     extracted
-ss_bcs_low_cold    3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
-ss_bcs_low_cold    3           0                powerdown_en.en_open_mv (mV)   116.8  at most 1000              met     extracted
-ss_bcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)  3.538  at most 20                met     extracted
-ss_bcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)   3.688  at most 20 (information)  met     extracted
-ss_bcs_low_hot     3           85               ac.bw_ghz (GHz)                7.511  at least 6                met     extracted
-ss_bcs_low_hot     3           85               ac.gain_1g (V/V)               7.87   6.24 to 8.32              met     extracted
-ss_bcs_low_hot     3           85               enable.settle_ns (ns)          22.34  at most 100               met     extracted
-ss_bcs_low_hot     3           85               powerdown.idd_ua (uA)          5.719  at most 20 (information)  met     extracted
-ss_bcs_low_hot     3           85               powerdown.vce_max (V)          1.333  at most 1.5               met     extracted
-ss_bcs_low_hot     3           85               powerdown_en.en_open_mv (mV)   164.5  at most 1000              met     extracted
-ss_bcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)  5.719  at most 20                met     extracted
-ss_bcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)   5.911  at most 20 (information)  met     extracted
-ss_bcs_high_cold   3.6         0                ac.bw_ghz (GHz)                9.715  at least 6                met     extracted
-ss_bcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.916  6.24 to 8.32              met     extracted
-ss_bcs_high_cold   3.6         0                enable.settle_ns (ns)          20.69  at most 100               met     extracted
-ss_bcs_high_cold   3.6         0                powerdown.idd_ua (uA)          5.634  at most 20 (information)  met     extracted
-ss_bcs_high_cold   3.6         0                powerdown.vce_max (V)          1.177  at most 1.5               met     extracted
-ss_bcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)   123.5  at most 1000              met     extracted
-ss_bcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)  5.634  at most 20                met     extracted
-ss_bcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)   5.787  at most 20 (information)  met     extracted
-ss_bcs_high_hot    3.6         85               ac.bw_ghz (GHz)                8.097  at least 6                met     extracted
-ss_bcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.871  6.24 to 8.32              met     extracted
-ss_bcs_high_hot    3.6         85               enable.settle_ns (ns)          20.9   at most 100               met     extracted
-ss_bcs_high_hot    3.6         85               powerdown.idd_ua (uA)          8.26   at most 20 (information)  met     extracted
-ss_bcs_high_hot    3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
-ss_bcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
-ss_bcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)  8.26   at most 20                met     extracted
-ss_bcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)   8.455  at most 20 (information)  met     extracted
-ff_wcs_low_cold    3           0                ac.bw_ghz (GHz)                7.712  at least 6                met     extracted
-ff_wcs_low_cold    3           0                ac.gain_1g (V/V)               7.818  6.24 to 8.32              met     extracted
-ff_wcs_low_cold    3           0                enable.settle_ns (ns)          20.04  at most 100               met     extracted
-ff_wcs_low_cold    3           0                powerdown.idd_ua (uA)          2.12   at most 20 (information)  met     extracted
-ff_wcs_low_cold    3           0                powerdown.vce_max (V)          1.193  at most 1.5               met     extracted
-ff_wcs_low_cold    3           0                powerdown_en.en_open_mv (mV)   95.72  at most 1000              met     extracted
-ff_wcs_low_cold    3           0                powerdown_en.idd_open_ua (uA)  2.12   at most 20                met     extracted
-ff_wcs_low_cold    3           0                powerdown_en.idd_vil_ua (uA)   2.387  at most 20 (information)  met     extracted
-ff_wcs_low_hot     3           85               ac.bw_ghz (GHz)                6.526  at least 6                met     extracted
-ff_wcs_low_hot     3           85               ac.gain_1g (V/V)               7.708  6.24 to 8.32              met     extracted
-ff_wcs_low_hot     3           85               enable.settle_ns (ns)          20.07  at most 100               met     extracted
-ff_wcs_low_hot     3           85               powerdown.idd_ua (uA)          3.438  at most 20 (information)  met     extracted
-ff_wcs_low_hot     3           85               powerdown.vce_max (V)          1.332  at most 1.5               met     extracted
-ff_wcs_low_hot     3           85               powerdown_en.en_open_mv (mV)   136.8  at most 1000              met     extracted
-ff_wcs_low_hot     3           85               powerdown_en.idd_open_ua (uA)  3.438  at most 20                met     extracted
-ff_wcs_low_hot     3           85               powerdown_en.idd_vil_ua (uA)   3.744  at most 20 (information)  met     extracted
-ff_wcs_high_cold   3.6         0                ac.bw_ghz (GHz)                8.387  at least 6                met     extracted
-ff_wcs_high_cold   3.6         0                ac.gain_1g (V/V)               7.815  6.24 to 8.32              met     extracted
-ff_wcs_high_cold   3.6         0                enable.settle_ns (ns)          18.57  at most 100               met     extracted
-ff_wcs_high_cold   3.6         0                powerdown.idd_ua (uA)          3.378  at most 20 (information)  met     extracted
-ff_wcs_high_cold   3.6         0                powerdown.vce_max (V)          1.176  at most 1.5               met     extracted
-ff_wcs_high_cold   3.6         0                powerdown_en.en_open_mv (mV)   101    at most 1000              met     extracted
-ff_wcs_high_cold   3.6         0                powerdown_en.idd_open_ua (uA)  3.378  at most 20                met     extracted
-ff_wcs_high_cold   3.6         0                powerdown_en.idd_vil_ua (uA)   3.647  at most 20 (information)  met     extracted
-ff_wcs_high_hot    3.6         85               ac.bw_ghz (GHz)                7.033  at least 6                met     extracted
-ff_wcs_high_hot    3.6         85               ac.gain_1g (V/V)               7.705  6.24 to 8.32              met     extracted
-ff_wcs_high_hot    3.6         85               enable.settle_ns (ns)          18.5   at most 100               met     extracted
-ff_wcs_high_hot    3.6         85               powerdown.idd_ua (uA)          4.964  at most 20 (information)  met     extracted
-ff_wcs_high_hot    3.6         85               powerdown.vce_max (V)          1.314  at most 1.5               met     extracted
-ff_wcs_high_hot    3.6         85               powerdown_en.en_open_mv (mV)   138.9  at most 1000              met     extracted
-ff_wcs_high_hot    3.6         85               powerdown_en.idd_open_ua (uA)  4.965  at most 20                met     extracted
-ff_wcs_high_hot    3.6         85               powerdown_en.idd_vil_ua (uA)   5.274  at most 20 (information)  met     extracted
-ss_mixed_high_hot  3.6         85               ac.bw_ghz (GHz)                8.555  at least 6                met     extracted
-ss_mixed_high_hot  3.6         85               ac.gain_1g (V/V)               7.882  6.24 to 8.32              met     extracted
-ss_mixed_high_hot  3.6         85               enable.settle_ns (ns)          20.5   at most 100               met     extracted
-ss_mixed_high_hot  3.6         85               powerdown.idd_ua (uA)          5.057  at most 20 (information)  met     extracted
-ss_mixed_high_hot  3.6         85               powerdown.vce_max (V)          1.33   at most 1.5               met     extracted
-ss_mixed_high_hot  3.6         85               powerdown_en.en_open_mv (mV)   165.8  at most 1000              met     extracted
-ss_mixed_high_hot  3.6         85               powerdown_en.idd_open_ua (uA)  5.057  at most 20                met     extracted
-ss_mixed_high_hot  3.6         85               powerdown_en.idd_vil_ua (uA)   5.251  at most 20 (information)  met     extracted
-=================  ==========  ===============  =============================  =====  ========================  ======  =========
 
 Schematic run and the operating point of the enable bench
 ---------------------------------------------------------

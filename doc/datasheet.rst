@@ -40,8 +40,9 @@ Condition                         Range
 Supply VCC                        3.0 V to 3.6 V
 Temperature                       0 C to 85 C
 Reference current into IREF       200 uA from a current source
-Input common mode                 VCC - 1.8 V
-Source                            100 ohm differential
+Input common mode                 VCC - 1.8 V ± 150 mV
+Source                            100 ohm differential (The source,
+                                  below)
 Load on each output               200 fF
 ================================  ==============================
 
@@ -55,7 +56,7 @@ run draws 12 fixed seeds at tt.
 
 .. electrical:begin
 
-Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), written by scripts/datasheet_table.py (``make datasheet``). Extracted means the extracted layout of the drawn macro, model the Verilog-A model fitted at the same corner. Typical is tt at 27 C.
+Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), written by scripts/datasheet_table.py (``make datasheet``). Extracted means the extracted layout of the drawn macro, model the Verilog-A model fitted at the same corner. Typical is tt at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -69,65 +70,93 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - Source
    * - Differential gain at 1 GHz
      - every corner, 0 to 85 C
-     - 7.708
-     - 7.856
-     - 7.916
+     - 7.706
+     - 7.854
+     - 7.915
      - V/V
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - tt, 12 seeds
-     - 7.706
+     - 7.725
      - 
-     - 7.938
+     - 7.998
      - V/V
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - ss, 3.0 V, 85 C and ff, 3.6 V, 0 C, 30 seeds
-     - 7.557
+     - 7.586
      - 
-     - 8.056
+     - 8.059
      - V/V
      - extracted
    * - Gain change, tails at 80% and 120%
      - tt
      - 
-     - 0.0247
+     - 0.03629
      - 
      - %
      - extracted
    * - -3 dB bandwidth, against the 1 GHz gain
      - every corner, 0 to 85 C
-     - 6.423
-     - 8.181
-     - 9.886
+     - 6.247
+     - 7.911
+     - 9.503
      - GHz
      - extracted
-   * - Lowest input resistance, 10 MHz to 60 GHz
-     - every corner, 50 ohm source a side
-     - 2.832
-     - 2.978
-     - 3.448
+   * - Gain at 1 GHz, input common mode VCC - 1.8 V ± 150 mV
+     - every corner, 0 to 85 C
+     - 7.701
+     - 
+     - 7.92
+     - V/V
+     - extracted
+   * - Lowest differential input resistance, 10 MHz to 60 GHz
+     - every corner, 0 to 85 C
+     - 3.589
+     - 4.006
+     - 4.617
+     - ohm
+     - extracted
+   * - Lowest differential input resistance under mismatch
+     - every corner, 0 and 85 C, 12 seeds each
+     - 2.708
+     - 
+     - 4.715
+     - ohm
+     - extracted
+   * - Lowest common-mode input resistance, each input
+     - every corner, 0 to 85 C
+     - 2.515
+     - 2.838
+     - 3.265
      - ohm
      - extracted
    * - Ring 3 to 4 ns after a 2 mV kick
-     - tt, 25 ohm + 1 nH a side
-     - 
-     - 1.86e-05
-     - 
+     - every corner, 25 ohm + 1 nH a side
+     - 1.959e-06
+     - 1.724e-05
+     - 2.989e-05
      - mV
      - extracted
    * - Overshoot of a 4 mV source step
-     - every corner
-     - 0.923
-     - 1.131
-     - 1.397
+     - every corner, 50 ohm a side
+     - 0.855
+     - 1.029
+     - 1.281
+     - %
+     - extracted
+   * - Overshoot of a 4 mV source step
+     - every corner, npn13G2 emitter follower a side
+     - 1.879
+     - 2.276
+     - 2.574
      - %
      - extracted
    * - Input noise density at 1 GHz
      - source noiseless, every corner
-     - 1.068
-     - 1.068
-     - 1.118
+     - 1.117
+     - 1.117
+     - 1.167
      - nV/rtHz
      - extracted
    * - Supply power, IREF included
@@ -146,9 +175,9 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - extracted
    * - Settling after EN rises, to 1% of the 1 GHz gain
      - every corner
-     - 18.83
-     - 20.3
-     - 22.04
+     - 18.53
+     - 20.12
+     - 21.87
      - ns
      - extracted
    * - Highest VCE, enabled, 250 mVppd out
@@ -193,11 +222,25 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
      - 1.316
      - V
      - extracted
+   * - Highest VCE, enabled, input common mode VCC - 1.8 V ± 150 mV
+     - every corner at 3.6 V, 85 C
+     - 
+     - 
+     - 1.231
+     - V
+     - extracted
+   * - Highest VCE, EN low, input common mode VCC - 1.8 V ± 150 mV
+     - every corner at 3.6 V, 85 C, 0 and -+200 mV in
+     - 
+     - 
+     - 1.47
+     - V
+     - extracted
    * - Gain at 250 mVppd output, transient
      - every corner
-     - 7.71
-     - 7.777
-     - 7.822
+     - 7.707
+     - 7.775
+     - 7.821
      - V/V
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
@@ -217,29 +260,29 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
    * - Model gain error at 1 GHz
      - every corner, against the extracted macro
      - 
-     - 0.4275
-     - 0.4301
+     - 0.4426
+     - 0.4546
      - %
      - model
    * - 1 MHz gain over the 1 GHz gain
      - every corner
-     - 99.9
+     - 99.91
      - 100.1
-     - 100.5
+     - 100.4
      - %
      - model
    * - Output offset, mean ± 3 sigma
      - tt, 12 seeds
-     - -28.93
-     - 5.089
-     - 39.11
+     - -38.29
+     - -3.132
+     - 32.03
      - mV
      - extracted
    * - IREF pin voltage at 200 uA
      - every corner, 0 to 85 C
      - 0.7248
      - 0.8118
-     - 0.8848
+     - 0.8849
      - V
      - extracted
    * - Supply current with EN low, IREF included
@@ -268,9 +311,18 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict PASS), wr
 
 The extracted figures are from the filled macro. Its extraction gives the
 fill no capacitance of its own, so it reads the bandwidth at ss, 3.0 V, 85 C
-at 6.42 GHz against 6.38 GHz for the drawn macro. Extracted with the fill as
-floating metal, the same bench reads 6.31 GHz, still above the 6 GHz row
+at 6.25 GHz against 6.20 GHz for the drawn macro. Extracted with the fill
+as floating metal, the same bench reads 6.10 GHz, still above the 6 GHz row
 (``make wiring``, Layout document, Fill).
+
+The common-mode damping at the inputs cost margin on two rows. Against the
+sign-off run before it, the bandwidth at ss, 3.0 V, 85 C fell from 6.42 to
+6.25 GHz (6 GHz row) and at typical from 8.18 to 7.91 GHz, and the noise at
+1 GHz rose from 1.12 to 1.17 nV/rtHz (3 nV/rtHz row). About 0.07 GHz of the
+bandwidth at ss, 3.0 V, 85 C is the damping strip's wiring and 0.11 GHz the
+branches themselves (Design review, row n). At the lower end of the input
+common-mode range the bandwidth there is 6.21 GHz (a hand run of the ac deck
+on the extraction); the sign-off's bandwidth row runs at VCC - 1.8 V only.
 
 Curves
 ------
@@ -382,15 +434,46 @@ input level of a following stage of the same kind. Each output is meant to
 drive about 200 fF. More load lowers the bandwidth, and the third harmonic at
 a given swing grows with it.
 
-Every figure here is for a resistive source of 50 ohm a side. The stages'
-cross-coupled neutralisation is a local positive feedback, so the first
-stage, which faces the source, carries only 30 fF a side, about its pair's
-collector-base capacitance, and stages 2 and 3 carry 105 fF. The real part of
-the differential input impedance then stays positive from 10 MHz to 60 GHz at
-every corner (the table gives its lowest value), so no passive source can
-make the macro oscillate. A 2 mV kick from 25 ohm and 1 nH a side, like a
-transimpedance stage's emitter-follower output, leaves well under 1 mV of
-ring after 3 ns.
+The input common mode may sit anywhere within 150 mV of VCC - 1.8 V. At
+both ends the gain at 1 GHz stays within 7.701 and 7.921 V/V over the
+corners and temperatures. The highest VCE with EN low rises about one for one
+as the input falls, and at the lower end with 200 mV at the source it reads
+1.470 V against the 1.5 V limit (tt, 3.6 V, 85 C), so the range is no wider
+than that.
+
+The source
+~~~~~~~~~~
+
+The table's figures are for a resistive source of 50 ohm a side, except the
+emitter-follower step. Two local feedbacks sit at the input. The stages'
+cross-coupled neutralisation adds negative resistance to the difference, so
+the first stage, which faces the source, carries only 30 fF a side, about
+its pair's collector-base capacitance, and stages 2 and 3 carry 105 fF. With
+both inputs moving together, each input pair is an emitter follower into its
+tail node, whose capacitance turns into negative resistance at the input.
+Each input is therefore joined to the middle node of the other side's diode
+stack through 800 ohm and 0.25 pF. For the difference that node follows the
+input, so the branch carries no current, and the common mode sees 800 ohm to
+a quiet node. The real part of the input impedance, differential and for
+each input with both driven, then stays positive from 10 MHz to 60 GHz at
+every corner, nominal and under mismatch (the table gives the lowest values),
+so no passive source can make the macro oscillate in either mode.
+
+``make sources`` drives the extracted macro from 12.5, 25 and 50 ohm a side
+with 0, 0.5, 1 and 2 nH in series, and from an npn13G2 emitter follower a
+side (four devices at 2 mA, base fed from 400 ohm), at the three corners
+(doc/sources.rst, from its run of 2026-12-23 on the macro as signed off
+here). With every one of these sources the loop resistance, source and input
+together, stays positive in both modes and a 2 mV kick of either mode dies
+away, so the macro is stable with all of them. The 4 mV step stays within 2%
+overshoot from 12.5 to 50 ohm with no inductance (1.88% at worst, 12.5 ohm at
+ss_cold). From the emitter follower it overshoots by 2.57% at ss_cold, over
+the 2% of the step row, which stands unmet in the pending list (Design
+failures, step from an emitter-follower source). Every source with 0.5 nH or
+more in series overshoots by 3.4 to 7.7% at 0.5 nH and by 12 to 50% at 1 to
+2 nH. A driver for this macro therefore sits beside it, with well under
+0.5 nH a side, and leaves room for about 2.6% of overshoot at the slow
+corner.
 
 Model
 -----
@@ -407,7 +490,7 @@ Layout
 
 .. layout:begin
 
-The tile is 537.84 um by 76.41 um (41096 um2), with its origin at the lower left corner. It may be flipped about either axis, but not turned. These figures and the pin table are those of the LEF abstract ``lef/fixgain.lef``, written here by scripts/datasheet_table.py (``make datasheet``).
+The tile is 543.64 um by 76.41 um (41540 um2), with its origin at the lower left corner. It may be flipped about either axis, but not turned. These figures and the pin table are those of the LEF abstract ``lef/fixgain.lef``, written here by scripts/datasheet_table.py (``make datasheet``).
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +512,7 @@ The tile is 537.84 um by 76.41 um (41096 um2), with its origin at the lower left
      - GROUND
      - TopMetal2
      - bottom, 4.3 um inside
-     - x 283.49 to 286.49
+     - x 286.39 to 289.39
    * - INP
      - INPUT
      - ANALOG
@@ -467,7 +550,7 @@ The tile is 537.84 um by 76.41 um (41096 um2), with its origin at the lower left
      - left
      - y 5.92 to 7.12
 
-VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 186.2 to 189.2 um, and no other TopMetal1 of the tile lies between it and that edge, so a TopMetal1 strap from the bottom reaches it. VSS lies 4.3 um inside the bottom edge on TopMetal2, at x 283.49 to 286.49 um, and no other TopMetal2 of the tile lies between it and that edge, so a TopMetal2 strap from the bottom reaches it.
+VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 186.2 to 189.2 um, and no other TopMetal1 of the tile lies between it and that edge, so a TopMetal1 strap from the bottom reaches it. VSS lies 4.3 um inside the bottom edge on TopMetal2, at x 286.39 to 289.39 um, and no other TopMetal2 of the tile lies between it and that edge, so a TopMetal2 strap from the bottom reaches it.
 
 .. layout:end
 

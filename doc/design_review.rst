@@ -6,11 +6,15 @@ transistor cut again before the layout (rows 9 to 16), and the drawn macro
 with its wire resistance extracted (rows 17 to 21), and the drawn macro with
 its model on the RC extraction (rows 22 to 26), and the regrouped arrays on
 the RC extraction, with their neutralisation and enable bench (rows 27 to
-30). Each finding has its
+30), and the finished tile driven as a TIA drives it (rows 31 to 34). Each
+finding has its
 failing case, its severity, the fix or the reason for none, and the run or
 test that covers it. Two faults met on the first transistor runs themselves,
-and the review of the regrouped arrays that fixed row 21, follow the table
-with the same treatment.
+the review of the regrouped arrays that fixed row 21, the review of the
+power-down changes and the review of the common-mode damping that fixed rows
+31 and 32 follow the table with the same treatment. The figures of rows 31
+to 34 are from the last ``make signoff`` on the RC extraction of the filled
+macro unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +285,58 @@ with the same treatment.
      - minor
      - Regenerated from the last whole RC run; each figure names its run
      - README results, layout document
+   * - 31
+     - Both inputs driven together: each input pair is an emitter follower
+       into its tail node, and the real part of each input's impedance was
+       negative from 0.16 to 25 GHz, -104 to -118 ohm near 0.8 GHz at every
+       corner; a 2 mV common-mode kick from 12.5 ohm + 2 nH a side grew
+       from 4.7 to 22 mVpp of input common mode in 3 ns (tt)
+     - serious
+     - Each stage-1 input joined to the middle node of the other side's
+       diode stack through 800 ohm of rppd and 0.25 pF of MIM. That node
+       follows the input for the difference, so only the common mode sees
+       the resistor. A series R-C at the tail made it worse (design
+       failures, tail-node damping that made the common mode worse). Lowest
+       real part now 2.52 ohm (ff, 0 C) to 3.26 ohm
+     - locked row input_resistance_cm at every corner, 0 to 85 C; the
+       stability bench; ``make sources`` (common-mode kick from every
+       source)
+   * - 32
+     - Under mismatch (12 seeds at tt and ff, 0 and 85 C) the differential
+       input resistance read negative in 15 of 48 samples, lowest -4.7 ohm
+       near 9 GHz (ff, 85 C), where the common-mode resistance was -17 to
+       -33 ohm
+     - serious
+     - The damping of row 31. Lowest over 12 seeds at each corner at 0 and
+       85 C now 2.71 ohm (ff, 0 C); nominal 3.59 to 4.62 ohm
+     - locked rows input_resistance_mismatch and input_resistance
+   * - 33
+     - From an npn13G2 emitter follower a side (4 devices at 2 mA, base fed
+       from 400 ohm) a 4 mV step overshot 2.2% (tt) and 2.5% (ss, 0 C); from
+       25 ohm + 1 nH a side 21.6%, with 282 ps of settling
+     - serious
+     - A project row on the follower step at every corner. It reads 2.57%
+       at ss, 0 C and stands in the pending list: series resistance at the
+       input and less neutralisation in stages 2 and 3 were tried, and the
+       cut that met the row took the bandwidth under 6 GHz with the fill
+       extracted as metal (design failures, step from an emitter-follower
+       source). The sources the macro is stable with and those within 2%
+       are measured and stated in the datasheet
+     - row step_overshoot_follower (pending); ``make sources`` (Source
+       impedance record)
+   * - 34
+     - EN low at ff, 3.6 V, 85 C with 100 mV in: the highest VCE rises about
+       one for one as the input common mode falls, 1.39 V at 100 mV and
+       1.44 V at 150 mV under VCC - 1.8 V
+     - minor
+     - The datasheet gives an input common-mode range of VCC - 1.8 V
+       +-150 mV, and the VCE and gain rows run at both ends. At the lower
+       end and 200 mV in, the highest VCE with EN low reads 1.470 V (tt,
+       3.6 V, 85 C) against 1.5 V, so the power-down state was not changed;
+       enabled it reads 1.231 V, and the gain 7.701 to 7.921 V/V
+     - rows vce_max_cm_range, vce_max_powerdown_cm_range,
+       gain_1g_cm_range_low and _high, goals gain_spread_cm_range_low and
+       _high
 
 Found on the first transistor runs
 ----------------------------------
@@ -448,3 +504,77 @@ tail leakage at BIAS = 30 mV (20 nA for all three), and the tails within 1%
 3.6 V, 85 C comes to about 5.7 uA against 20 uA. As built, the powerdown bench
 reads 8.27 uA there on the extracted macro, as before the change, since the
 pull-down draws nothing with EN low and the clamp only joins two nodes.
+
+Review of the common-mode damping
+---------------------------------
+
+Before the damping of rows 31 and 32 was drawn, the proposal (each input to
+the other side's middle node through 1 kohm and 0.5 pF) was worked through by
+a review that read only the specification, the plan and the proposal. Its
+figures come from its own schematic decks of the macro built from the plan
+(the kit's devices, the plan's lumped wiring capacitance and no wire
+resistance; ngspice, one thread, fixed seeds through ``.option seed``), where
+the undamped common-mode resistance reads -241 to -308 ohm against -104 to
+-118 ohm on the extraction. It did not run the extracted macro, the kit's
+rsil, the supply crossings, the follower step or the 30-sample rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - m
+     - With 1 kohm the lowest common-mode resistance is negative near 19 to
+       24 GHz in 6 of 7 corner points of its deck (-2.98 ohm at ff, 0 C), and
+       a common-mode kick from 1 ohm + 0.6 nH a side there grows into a
+       22.6 GHz oscillation of 203 mVpp. Above 5 GHz the branch adds at most
+       1/R, and on the proposal's own figure (+1.4 ohm at ff, 0 C) the margin
+       runs out at about 1.14 to 1.25 kohm, inside the rppd's slow corner
+       and a drawing error
+     - serious
+     - The review proposed 5 ohm of rsil in each base line. Instead the
+       rppd is 800 ohm: on the extraction, whose base wiring adds its own
+       resistance, the lowest common-mode resistance falls steadily to the
+       top of the sweep and reads 2.52 ohm at ff, 0 C (2.5 ohm with 900 ohm
+       in a hand run), and no base resistor adds noise or bandwidth loss.
+       At both ends of the common-mode range it reads 2.46 ohm at worst
+       (ff, 0 C, +150 mV), and the review's kick from 1 ohm + 0.6 nH a side
+       at ff, 0 C falls from 2.0 mVpp of input common mode to 43 nVpp 3 ns
+       later (hand runs of the stability and kick decks on the extraction)
+     - row input_resistance_cm; the stability bench at every corner and
+       temperature
+   * - n
+     - The branch must cross from one input to the other side's array; 30 fF
+       and 10 ohm of route on the middle-node side cost as much bandwidth as
+       the branch (6.573 to 6.516 GHz at ss, 3.0 V, 85 C in its deck)
+     - minor
+     - The long part of each branch is a TopMetal1 strap behind the
+       resistor, and the MIM sits on the middle track at the left end of the
+       array. On the extraction the middle nodes carry 8.5 fF more (71 to
+       74 fF) and the inputs 3.8 fF more; the branch and its wiring together
+       cost 0.18 GHz at ss, 3.0 V, 85 C (6.42 to 6.24 GHz, hand runs), 0.07
+       GHz of it the wiring
+     - row bandwidth; the layout document, common-mode damping
+   * - o
+     - Seeds set through rndseed in .spiceinit gave two different offsets on
+       two runs of one mismatch deck
+     - minor
+     - None needed: the sign-off sets ``.option seed`` in every sample's
+       deck, and two sign-off runs of the 30-sample row at ss, 85 C on two
+       extractions read the same 7.543872 V/V
+     - rows with samples
+
+Checked and failing nothing: the gain at 1 GHz (within 0.05%), the step from
+50 ohm a side, the differential input resistance nominal and over 12 seeds at
+every corner (4.9 to 6.4 ohm in its deck), the value of the capacitor from
+0.25 to 2 pF (the lowest common-mode resistance moves by 0.02 ohm), the noise
+at 1 GHz (1.12 nV/rtHz at tt in its deck, 3 nV limit), the power-down
+operating point, the enable settling (15 to 18 ns), the 12.5 ohm + 2 nH
+common-mode kick and the 25 ohm + 1 nH differential kick, which both die
+away. A 5% mismatch of one branch's resistor gives 0.014 V/V from common mode
+to differential output at 1 GHz, against 0.0037 V/V from the devices' own
+mismatch; no row covers it.

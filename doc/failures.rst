@@ -343,10 +343,11 @@ diode stack with its straps, six dummies a mid node) met three failures:
   came from the schematic stage with its bias block, which that bench does
   not list. Fix: the levels come from the extracted macro's transistor run,
   which every model bench already makes.
-- Not fixed: the thermal parameters scatter. The 0.5% DC step that sets the
+- The thermal parameters scattered. The 0.5% DC step that sets the
   thermal shelf moves the voltage by 0.35 mV, close to the solver's
   tolerance, and at ff_hot rth_d read 663 or 685 ohm with a nodeset 1 mV
-  apart. Only the thermal shelf depends on it.
+  apart. Only the thermal shelf depends on it. It was left then and is
+  mended below (thermal fit thrown by the solver's tolerance).
 
 EN pull-down and stage-1 clamp
 ------------------------------
@@ -557,3 +558,121 @@ block's Metal4 and Metal5 risers above. Once the fill was drawn and the
 obstruction became the whole tile, a router could not reach it on any layer.
 Fix: the IREF switch bar on Metal2 runs out to the left edge, and the pin is
 its first 3 um there. DRC, LVS and the lef check pass on the new layout.
+
+Tail-node damping that made the common mode worse
+-------------------------------------------------
+
+With both inputs driven together each stage-1 input pair is an emitter
+follower into its tail node, and the real part of each input's impedance was
+-104 to -118 ohm near 0.8 GHz on the RC extraction of the filled macro. The
+first fix tried was a series R and C from the tail node to VSS, which the
+difference does not see. In hand runs of the stability deck on that
+extraction at tt (ngspice, one thread) the lowest real part went from -109 ohm
+to -714 ohm with 50 ohm and 5 pF, and to -889 ohm with 10 ohm and 5 pF. A
+follower's base current above its beta corner is the emitter current times
+jw/wT, so a capacitance C at the emitter shows at the base as a conductance
+of -w^2 C/wT, and an R-C shunt only adds capacitance there. A resistor
+between the emitters and the tail's drain was not tried, since it takes
+headroom that the tail does not have at ss, 3.0 V, 0 C. The damping was put
+at the input instead: each input is joined through an rppd and a MIM to the
+middle node of the other side's diode stack, which follows the input for the
+difference, so that only the common mode sees the resistor (Design review,
+rows 31 and m).
+
+Damping resistor without margin at its slow corner
+--------------------------------------------------
+
+The damping was first sized at 1 kohm with ideal parts on the extraction,
+where the lowest common-mode resistance read 1.4 ohm near 19 GHz at ff, 0 C.
+The review of the change showed that the margin shrinks by about 0.01 ohm
+for each ohm of damping resistance there, so the rppd's slow corner and a
+drawing error use it up. The drawn rppd is 800 ohm (2 um by 5.9 um). With the
+kit's rppd and cap_cmim in a hand run on the extraction, the lowest
+common-mode resistance reads 2.6 ohm at ff, 0 C (2.5 ohm with 900 ohm), and
+the minimum moves to the top of the sweep.
+
+Damping strip spacing
+---------------------
+
+The first drawing of the damping strip failed the kit's DRC twice on each
+side. The MIM's bottom plate stood 0.54 um from the input feed, both wider
+than 5 um over more than 10 um (M5.f asks 0.6 um), and the top plate stood
+exactly 1.64 um from the supply vertical's TopMetal1, which read as less
+after rounding (TM1.b). The MIM was moved 0.1 um outward and 0.05 um right,
+and resized from 14 by 11.8 um to 14.1 by 11.7 um to keep its 0.25 pF.
+
+Range parameter the sign-off did not see
+----------------------------------------
+
+The common-mode range rows set ``vcm_offset`` through ``at``, and the sign-off
+refuses a row whose deck never uses the parameter. The first decks wrote
+``.param vcm = {vdd - 1.8 + vcm_offset}``, which it still refused: it reads
+the text after ``=`` up to the first space as the expression. Written as
+``.param vcm={vdd-1.8+vcm_offset}``, the parameter is seen. A default of 0 in
+the fixture holds for every other deck, and the sign-off writes its own
+value after the deck, so the row's value wins.
+
+Step from an emitter-follower source
+------------------------------------
+
+From an npn13G2 emitter follower a side (four devices at 2 mA, base fed from
+400 ohm) the 4 mV step overshot 2.2% at tt and 2.5% at ss, 0 C against the
+2% of the step rows, and 2.6% once the common-mode damping was in. The
+follower's output is a few ohm and inductive, its base feed divided by beta,
+and from an ideal source the macro's own step already overshoots 1.95% at ss,
+0 C; the fixture's 50 ohm hides most of that behind its input pole. The
+figures below are hand runs of the step deck with the follower source on the
+RC extraction of the filled macro (ngspice, one thread), worst of tt, ss at
+0 C and ff at 85 C, with the ac bench's bandwidth at ss, 3.0 V, 85 C. The
+upper lines ran on the macro before the damping was drawn, with the damping
+as ideal parts, the lower ones on the macro with the damping drawn; the
+capacitors were resized in the netlist.
+
+=========================================  ================  =========  =========
+Attempt                                    Damping           Overshoot  Bandwidth
+=========================================  ================  =========  =========
+stages 2 and 3 at 105 fF                   ideal, 1 k, 2 pF  2.54%      6.32 GHz
+10 ohm in series with each input           ideal, 1 k, 2 pF  2.46%
+20 ohm in series with each input           ideal, 1 k, 2 pF  2.29%
+stage 2 alone at 83 fF                     ideal, 1 k, 0.5p  1.80%      6.17 GHz
+stage 3 alone at 83 fF                     ideal, 1 k, 0.5p  1.86%      6.19 GHz
+stages 2 and 3 at 95 fF                    ideal, 1 k, 0.5p  1.89%      6.20 GHz
+stages 2 and 3 at 105 fF                   drawn             2.56%      6.24 GHz
+stages 2 and 3 at 95 fF                    drawn             1.88%      6.12 GHz
+stages 2 and 3 at 93 fF                    drawn             1.78%      6.10 GHz
+=========================================  ================  =========  =========
+
+A series resistor damps the source's inductance but not the macro's own
+peaking, and it adds noise. Less neutralisation in stages 2 and 3 lowers
+both, at about 0.13 GHz for each 0.7 points of overshoot wherever it is
+taken. Stages 2 and 3 at 95 fF were drawn and signed off once: the follower
+step read 1.91% at ss, 0 C and the bandwidth row 6.13 GHz at ss, 3.0 V,
+85 C, but ``make wiring`` then read 5.98 GHz there with the fill extracted
+as floating metal, under the specification's 6 GHz. The bandwidth row does
+not allow the cut, so stages 2 and 3 keep 105 fF, and the follower step row
+stands in the pending list with these attempts and its best figure.
+
+Fit figure cut by a simulator note
+----------------------------------
+
+``make records`` failed at tt and 30 C: the model's fit found no
+``level_output`` in the transistor run. The log read ``le`` and then
+``Note: Starting dynamic gmin stepping`` before ``vel_output = 1.70895``,
+since the fit sent ngspice's stdout and stderr to one file and the note on
+stderr, unbuffered, landed in the middle of the buffered line. The fit now
+keeps stderr in a file of its own beside the log, reads its figures from
+stdout alone, and still fails on an error in either.
+
+Thermal fit thrown by the solver's tolerance
+--------------------------------------------
+
+``make records`` then stopped at tt and 70 C: the thermal fit of the diode
+stack found no transition in its step record. The incremental DC resistance
+that sets the slow asymptote read 39.74 ohm, against 37.42 ohm at 65 C and a
+step record that settled at 37.70 ohm, so the record never crossed the band
+the fit looks in. The resistance is the voltage difference over a 1% current
+step, under 1 mV, and ngspice's reltol of 1e-4 lets each DC point move by
+0.15 mV at 1.5 V. This is the scatter of the thermal parameters noted under
+the model fit at the pair's own VCE. The
+heating runs of the fit now converge with reltol=1e-6; the same deck by hand
+then reads 37.87 ohm at 70 C.

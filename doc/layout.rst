@@ -15,7 +15,7 @@ files is committed. The picture shows the drawn layers alone.
 
 .. image:: layout.png
 
-The macro is 528.04 um by 76.41 um (40348 um2, printed by ``make layout``).
+The macro is 543.64 um by 76.41 um (41540 um2, printed by ``make layout``).
 The three gain stages sit in a row from the inputs on the left to the outputs
 on the right, and the bias block, which holds the power-down switch, the EN
 pull-down and the enable buffer, sits at the bottom left. The mirror's
@@ -106,6 +106,20 @@ plate is strapped on TopMetal1 to the output track of the other half. The
 output leaves at the right end, where the output track turns onto the input
 track's height and metal, so the next stage's input track continues it
 straight across the gap.
+
+The first stage also carries the common-mode damping, in a strip 15.6 um
+wide at its left edge, left of the neutralisation capacitors. Each input's
+800 ohm rppd (2 um by 5.9 um) lies along the channel between the two input
+feeds, on its own feed's side, its near end stacked up into that feed. A
+TopMetal1 strap takes its far end across the channel to a 0.25 pF MIM (14.1
+by 11.7 um) in the other half, between the input feed and the supply rail.
+That MIM's bottom plate sits on the other half's middle track, which runs on
+Metal3 from the dummy column under the MIM and climbs to Metal5 through a tab
+above it; at the left end each half's middle track is the other side's. The
+long part of each branch is thus the strap behind the resistor, and the
+middle node gains only the track, the tab and the bottom plate (8.5 fF in
+the extraction). The two straps run 2 um apart and cross the other input's
+feed and resistor on TopMetal1.
 
 The dummies are held off at one VBE. Their collectors go to the supply rail
 and their bases and emitters to the middle track of their block's side. An
@@ -371,13 +385,13 @@ nofill datatypes (x/23) are not used, since Magic reads them as obstructions
 =======  ==========  ==========  ===============  ======================
 Layer    Drawn       Filled      Kit limits       Margin, stage outputs
 =======  ==========  ==========  ===============  ======================
-Activ    22.1%       36.1%       35% to 55%       10 um
-GatPoly  4.4%        20.9%       at least 15%     10 um
-Metal1   9.8%        36.2%       35% to 60%       6.5 um
-Metal2   19.8%       36.9%       35% to 60%       16 um
-Metal3   9.8%        36.1%       35% to 60%       1 um
-Metal4   9.7%        36.3%       35% to 60%       1.5 um
-Metal5   14.9%       36.4%       35% to 60%       8.5 um
+Activ    21.5%       36.1%       35% to 55%       9.5 um
+GatPoly  4.3%        21.4%       at least 15%     9.5 um
+Metal1   9.6%        36.7%       35% to 60%       6 um
+Metal2   19.3%       36.0%       35% to 60%       16 um
+Metal3   9.8%        38.6%       35% to 60%       0.5 um
+Metal4   9.5%        37.0%       35% to 60%       1 um
+Metal5   15.8%       36.1%       35% to 60%       9.5 um
 =======  ==========  ==========  ===============  ======================
 
 The drawn column is the kit's density deck on ``build/gds/fixgain_drawn.gds``
@@ -385,10 +399,12 @@ and the filled column is what ``make layout`` prints, which the deck reads
 the same on the filled macro. Metal3 and Metal4 need about 26 points of
 fill each and lie within two levels of the wide Metal5 input and TopMetal1
 output tracks, so their margins are the narrowest. GatPoly exceeds its
-minimum because it comes with Activ's tiles.
+minimum because it comes with Activ's tiles. The damping strip's MIMs take
+their 3 um of room from every layer, so Metal3 and Metal4 now keep 0.5 and
+1 um, against 1 and 1.5 um before the strip.
 ``signoff run signoff/fixgain_layout.toml --only drc,lvs`` with
 ``density = true`` on the macro's cell passes both: no violation in the kit's
-DRC deck, its filler and density rules included, and 346 devices and 8 ports
+DRC deck, its filler and density rules included, and 350 devices and 8 ports
 matched.
 
 Magic's IHP technology reads the filler datatypes as fill types that carry
@@ -401,22 +417,22 @@ metal fill moved onto the drawn datatypes, where each tile is a floating net.
 Net             Drawn    Filled   Fill as metal  Fill as metal
                 (fF)     (fF)     (fF)           less drawn
 ==============  =======  =======  =============  =============
-M1P             94.68    92.63    97.87          +3.19
-M1N             94.23    92.47    97.53          +3.30
-M2P             95.07    92.30    98.50          +3.43
-M2N             95.36    92.64    99.53          +4.18
-OUTP            54.46    53.69    55.79          +1.33
-OUTN            55.56    54.49    57.38          +1.82
-xs1_midp        65.66    65.42    66.32          +0.66
-xs1_midn        62.96    62.79    64.82          +1.86
-xs2_midp        65.66    65.48    66.11          +0.45
-xs2_midn        62.96    62.81    64.26          +1.30
-xs3_midp        65.66    65.48    66.11          +0.45
-xs3_midn        62.96    62.81    64.29          +1.33
-xs1_tail        175.28   172.83   184.98         +9.70
-xs2_tail        175.07   172.63   182.39         +7.32
-xs3_tail        174.77   172.23   181.97         +7.20
-CELL.wiring_fF  2291.86  2033.32  8358.82        +6066.96
+M1P             94.71    92.80    99.75          +5.04
+M1N             94.08    92.33    98.66          +4.58
+M2P             95.07    92.49    100.34         +5.26
+M2N             95.36    92.58    100.95         +5.59
+OUTP            54.46    53.68    56.09          +1.63
+OUTN            55.56    54.40    57.81          +2.25
+xs1_midp        74.45    74.00    76.85          +2.41
+xs1_midn        71.69    71.33    75.82          +4.12
+xs2_midp        65.66    65.47    66.17          +0.51
+xs2_midn        62.96    62.98    64.77          +1.81
+xs3_midp        65.66    65.47    66.16          +0.51
+xs3_midn        62.96    62.98    64.77          +1.81
+xs1_tail        175.28   172.78   192.94         +17.66
+xs2_tail        175.07   172.60   191.56         +16.49
+xs3_tail        174.77   172.25   191.17         +16.40
+CELL.wiring_fF  2340.50  2059.36  8751.54        +6411.04
 ==============  =======  =======  =============  =============
 
 Each figure is the sum of every capacitor on the net's pieces (``NET__*``),
@@ -429,9 +445,11 @@ to the substrate and the supplies. A tile floats, so its coupling adds to a
 net only in series with the tile's capacitance to the rest, and the last
 column bounds the fill's cost from above. The signed-off extraction, the
 filled column, reads the stage outputs 0.8 to 2.8 fF under the drawn macro.
+Stage 1's middle nodes read 8.5 fF more than stages 2 and 3's, which is the
+damping strip.
 
-The ac bench at the ss process, 3.0 V and 85 C reads 6.380 GHz on the drawn
-macro and 6.423 GHz on the filled one, each from ``signoff sim CONFIG ac
+The ac bench at the ss process, 3.0 V and 85 C reads 6.199 GHz on the drawn
+macro and 6.247 GHz on the filled one, each from ``signoff sim CONFIG ac
 --corner ss_cold --at temp=85``, with the drawn copy of the layout
 configuration and with ``signoff/fixgain_layout.toml``. The fill's gain is the
 extraction's lower capacitance, not the silicon's. On the copy with the fill
@@ -439,10 +457,11 @@ as metal, whose netlist holds 5684 floating tiles, the same bench did not
 finish within the sign-off's 30 minutes, since the tiles have no DC path.
 ``make wiring`` therefore runs it on that copy with ``rshunt=1e12`` among the
 configuration's options (1 Tohm from every node to ground, a DC path for the
-tiles that no GHz figure sees). It reads 6.311 GHz and a 1 GHz gain of 7.706,
-where the drawn copy reads 6.380 GHz and 7.707, each from ``signoff sim
-CONFIG ac --corner ss_cold --at temp=85``. That is the fill's cost in the silicon, about 1.1%
-of the bandwidth. The sign-off's own figures are from the extraction that
+tiles that no GHz figure sees). It reads 6.096 GHz and a 1 GHz gain of 7.701,
+where the drawn copy reads 6.199 GHz and 7.704, each from ``signoff sim
+CONFIG ac --corner ss_cold --at temp=85`` in the last ``make wiring``. That is
+the fill's cost in the silicon, about 1.7% of the bandwidth, against 1.1%
+before the damping strip narrowed the Metal3 and Metal4 keep-outs. The sign-off's own figures are from the extraction that
 gives the fill no capacitance, so signoff/pending holds the fill's coupling as
 an open item of the tool (extraction_fill).
 

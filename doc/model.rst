@@ -31,6 +31,10 @@ to the same-side output (cn, 105 fF, and cn_first, 30 fF, in the first
 stage), the collector-substrate capacitance at
 each output, the mid-node capacitance (the bottom diode's collector and the
 dummies' base-collector junctions) and the drawn wiring of every net.
+The first stage's common-mode damping (800 ohm and 0.25 pF from each input to
+the other side's middle node) is left out: it carries no differential
+current while the middle node follows the input, and the model is compared
+with the transistors on the differential gain alone.
 
 The module ``fixgain`` cascades three stages with the tail current as a
 parameter. ``fixgain_stage`` is one stage, used to check the fit against one

@@ -33,10 +33,9 @@ CAP_X = {
     # 30 fF, about the pair's Cbc and track coupling; from 34 fF the real
     # part of the input impedance goes negative
     "s1": 4.25,
-    # 95 fF, a little under the three Cbc that cancel the Miller charge at a
-    # gain of 2, for the step from an emitter-follower source
-    "s2": 13.75,
-    "s3": 13.75,
+    # 105 fF, about three Cbc: cancels the Miller charge at a gain of 2
+    "s2": 15.2,
+    "s3": 15.2,
 }
 
 # the stage that faces the source carries the common-mode damping

@@ -110,12 +110,15 @@ def run(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
+    notes = folder / f"{name}.err"
+    # The figures are read from stdout alone: ngspice's notes on stderr can land
+    # in the middle of a printed line when both go to one file.
+    with open(log, "w") as handle, open(notes, "w") as errors:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
+                                stderr=errors).returncode
     output = log.read_text(errors="replace")
     failed = re.search(r"^(Error.*|.*aborted.*|.*could not be simulated.*|.*timestep too small.*)$",
-                       output, re.IGNORECASE | re.MULTILINE)
+                       output + "\n" + notes.read_text(errors="replace"), re.IGNORECASE | re.MULTILINE)
     if status != 0 or failed:
         raise FitError(f"ngspice failed on {deck}: {failed.group(0) if failed else f'exit {status}'}")
     return output
@@ -299,6 +302,10 @@ def device_deck(header, netlist, title, circuit, voltage, temperature, extra, th
     step = STEP_SHARE * middle
     currents = " ".join(f"{value:.6g}" for value in CURRENTS)
     heating = f"""
+* The 1% step moves the voltage by under 1 mV, which reltol=1e-4 of 1.5 V
+* can throw by a fifth, so the heating runs converge a hundred times closer.
+option reltol=1e-6
+
 * incremental DC resistance, thermal part included
 dc ie {middle * (1 - STEP_SHARE / 2):.6g} {middle * (1 + STEP_SHARE / 2):.6g} {middle * STEP_SHARE / 2:.6g}
 let volts = {voltage}

@@ -7,7 +7,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MAIN = "signoff/fixgain.toml"
 OUTPUT = "build/crossings/fixgain_crossings.toml"
-BENCHES = ("ac", "powerdown", "powerdown_en", "enable")
+BENCHES = ("ac", "stability", "powerdown", "powerdown_en", "enable")
 MACRO = "fixgain"
 
 LOW, HIGH = 3.0, 3.6
