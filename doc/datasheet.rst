@@ -133,7 +133,7 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
      - extracted
    * - Ring 3 to 4 ns after a 2 mV kick
      - every corner, 25 ohm + 1 nH a side
-     - 1.959e-06
+     - 2.248e-06
      - 1.724e-05
      - 2.989e-05
      - mV
@@ -260,14 +260,14 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
    * - Model gain error at 1 GHz
      - every corner, against the extracted macro
      - 
-     - 0.4426
+     - 0.4469
      - 0.4546
      - %
      - model
    * - 1 MHz gain over the 1 GHz gain
      - every corner
-     - 99.91
-     - 100.1
+     - 99.92
+     - 100
      - 100.4
      - %
      - model
@@ -335,17 +335,17 @@ poles of the devices differs from it slightly (see below).
 
 The response to a 4 mV differential step at the source, from the extracted
 macro with its wire resistance (``make records``). The step overshoots by
-1.1% at tt, 1.4% at ss_cold and 0.9% at ff_hot, with a 10 to 90% rise of 47
-to 51 ps, and the frequency response of the same run rises nowhere above its
+1.0% at tt, 1.3% at ss_cold and 0.9% at ff_hot, with a 10 to 90% rise of 48
+to 52 ps, and the frequency response of the same run rises nowhere above its
 1 GHz value. The sign-off's step bench holds the overshoot to 2% at every
 corner, since an adaptive equaliser downstream must track any peaking of the
 time response, and a different amount at each corner.
 
 .. image:: step_response.png
 
-The group delay of the same run from 100 MHz to 6 GHz. It averages 38.1 ps at
-tt, 41.5 ps at ss_cold and 37.3 ps at ff_hot, and it varies by 1.8, 2.7 and
-0.8 ps across that band (doc/records/frequency_response.csv).
+The group delay of the same run from 100 MHz to 6 GHz. It averages 39.0 ps at
+tt, 42.4 ps at ss_cold and 38.2 ps at ff_hot, and it varies by 1.6, 2.4 and
+0.7 ps across that band (doc/records/frequency_response.csv).
 
 .. image:: group_delay.png
 
@@ -353,7 +353,7 @@ The gain at 1 GHz against temperature, from the model refitted every 5 C at
 each corner, with the extracted macro's points of the sign-off run beside it.
 The gain falls by 0.6% to 1.4% from 0 to 85 C on the extracted macro. The
 refitted model reads 0.4% to 0.5% above the transistor points, since it
-carries the straps that the extraction leaves out, and falls by 0.7% to 1.4%.
+carries the straps that the extraction leaves out, and falls by 0.6% to 1.4%.
 
 .. image:: gain_temperature.png
 
@@ -381,9 +381,9 @@ Every device heats with its own current, with a thermal time constant of
 about 8 ns (a pole near 20 MHz). Below that the pair and the diodes heat
 differently with the signal, and the low-frequency gain moves away from the
 1 GHz gain. A 4 mV step held for 100 ns on the extracted macro (``make
-records``, doc/records/shelf.csv) gives a low-frequency gain of 100.07% of
-the 1 GHz gain at tt, 99.95% at ss_cold and 100.43% at ff_hot. The model's AC
-runs in the last sign-off give 100.07%, 99.90% and 100.46% (the 1 MHz row of
+records``, doc/records/shelf.csv) gives a low-frequency gain of 100.09% of
+the 1 GHz gain at tt, 99.98% at ss_cold and 100.44% at ff_hot. The model's AC
+runs in the last sign-off give 100.04%, 99.92% and 100.42% (the 1 MHz row of
 the table). In the step itself the output settles from 0.34% above its final value at tt (0.50%
 at ss_cold) 1 ns after the edge, with the thermal time constant.
 
@@ -481,9 +481,11 @@ Model
 model/fixgain.va is a Verilog-A model of the macro for lane-level
 simulation (``make model`` compiles it for ngspice). Its parameters are
 printed as fit_* figures by the sign-off bench model at each corner, and it
-agrees with the extracted macro on the 1 GHz gain within 0.43% and reads
-0.08 to 0.19 GHz more bandwidth in the last sign-off run; the model carries
-the straps, which the extraction leaves out. doc/model.rst describes it.
+agrees with the extracted macro on the 1 GHz gain within 0.46% and reads
+0.31 to 0.37 GHz more bandwidth in the last sign-off run. The model carries
+the straps, which the extraction leaves out, and leaves out the first
+stage's common-mode damping, which takes about 0.2 GHz from the transistors.
+doc/model.rst describes it.
 
 Layout
 ------

@@ -84,12 +84,12 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Ever
 | highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met |
 | whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.7755 | V/V | tt | 7.7755 | 7.7755 | met |
 | the same transient at every corner | at least 6.24 | 7.7072 | V/V | ss_cold | 7.7072 | 7.8208 | met |
-| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.45458 | % | ss_cold | 0.40574 | 0.45458 | met on the schematic |
+| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.45461 | % | ss_cold | 0.40272 | 0.45461 | met on the schematic |
 | third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -27.006 | dBc | ss_cold | -30.977 | -27.006 | missed on the schematic (stretch) |
 | lowest real part of the differential input impedance from 10 MHz to 60 GHz | at least 0 | 3.5885 | ohm | ff_hot temp=0 | 3.5885 | 4.6172 | met |
 | the same under mismatch: every one of 12 fixed seeds at each corner | at least 0 | 2.7076 | ohm | ff_hot temp=0 sample 5 | 2.7076 | 4.7155 | met |
-| lowest real part of each input's impedance with both inputs driven together, 10 MHz to 60 GHz | at least 0 | 2.5153 | ohm | ff_hot temp=0 | 2.5153 | 3.2648 | met |
-| differential output peak-to-peak 3 to 4 ns after a 2 mV, 50 ps kick from 25 ohm + 1 nH a side | at most 1 | 2.9886e-05 | mV | ss_cold | 1.9593e-06 | 2.9886e-05 | met |
+| lowest real part of each input's impedance with both inputs driven together, 10 MHz to 60 GHz | at least 0 | 2.5154 | ohm | ff_hot temp=0 | 2.5154 | 3.2648 | met |
+| differential output peak-to-peak 3 to 4 ns after a 2 mV, 50 ps kick from 25 ohm + 1 nH a side | at most 1 | 2.9885e-05 | mV | ss_cold | 2.248e-06 | 2.9885e-05 | met |
 | fitted diode series resistance over the pair's emitter-path resistance, lowest corner | at least 0.98 | 1.0052 | ohm/ohm | ss_cold | 1.0052 | 1.0056 | met on the schematic |
 | fitted diode series resistance over the pair's emitter-path resistance, highest corner | at most 1.02 | 1.0056 | ohm/ohm | tt | 1.0052 | 1.0056 | met on the schematic |
 | third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.308 | dBc | tt | -29.308 | -29.308 | missed (stretch) |
