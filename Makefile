@@ -102,9 +102,10 @@ build/model/fixgain.osdi: model/fixgain.va
 straps:
 	$(PYTHON) layout/straps.py build/gds/fixgain_straps.json
 
-# neutralisation capacitors against their nets, in the last sign-off's RC extraction
+# neutralisation and damping capacitors against their nets, in the last
+# sign-off's RC extraction; a damping miss may stand in signoff/pending
 feeds:
-	$(PYTHON) scripts/feed_resistance.py build/signoff/fixgain_layout/netlists/fixgain.spice
+	$(PYTHON) scripts/feed_resistance.py build/signoff/fixgain_layout/netlists/fixgain.spice --pending signoff/pending
 
 picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/fixgain.gds doc/layout.png

@@ -676,3 +676,75 @@ step, under 1 mV, and ngspice's reltol of 1e-4 lets each DC point move by
 the model fit at the pair's own VCE. The
 heating runs of the fit now converge with reltol=1e-6; the same deck by hand
 then reads 37.87 ohm at 70 C.
+
+Operating point lost on another machine
+---------------------------------------
+
+A clean-clone run of ``.ci/run`` on the CI machine failed in the whole
+sign-off: at ff, 3.6 V, 85 C the function row's transient deck found no
+operating point ("The operating point could not be simulated
+successfully"), though every deck of that commit passed here. That run's
+log was not kept, so the node it stalled on is not known. Every enabled deck
+above 0 C reaches its operating point only through gmin stepping, after the
+HBTs' thermal nodes leave NaN in the first Newton solve (see the operating
+point that depends on the extraction's numbering), and where that stepping
+stalls depends on the matrix order. The extraction orders the netlist
+differently each time, even twice from one GDS, and a machine with another
+CPU takes other code paths in the maths library.
+
+Hand runs of that deck, operating point only, on the RC extraction of the
+filled macro (ngspice, one thread), with its element lines shuffled under
+fixed seeds, stood in for both: glibc's FMA and AVX2 paths turned off
+(``GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F``) for another CPU,
+KLU in place of Sparse for another pivot order.
+
+=============================================  ================  ===============
+Deck                                           Orderings failed  Stalled in
+=============================================  ================  ===============
+as signed off                                  0 of 160
+as signed off, FMA and AVX2 off                1 of 496          gmin and source
+as signed off, KLU                             1 of 64           the rppd's node
+no first Newton solve, FMA and AVX2 off        2 of 400
+pivots of a hundredth, FMA and AVX2 off        0 of 400
+HBT thermal nodes held at 0, FMA and AVX2 off  0 of 400
+rppd and MIM swapped, FMA and AVX2 off         0 of 96
+=============================================  ================  ===============
+
+In the KLU failure the solver named the damping rppd's inner node as
+singular, and both failing orderings found their operating point at once
+with an ideal 797 ohm in place of each rppd. Without the first Newton solve
+the stepping fails more often, and none of the other three remedies holds:
+
+- Pivots of a hundredth (``pivrel=1e-2``) failed the sign-off's own deck at
+  ff, 3.6 V, 85 C on a fresh extraction, which passes with the default; it
+  moves the failures rather than removing them.
+- The thermal nodes cannot be named from a bench: the extraction numbers the
+  HBT instances anew each time, and the sign-off turns a name ``x.y`` below
+  the macro into ``x_y``.
+- With the MIM on the input and the rppd on the middle node, drawn and
+  signed off once, the differential input resistance read -17.1 ohm at
+  1.25 GHz (ff, 0 C) and -31.6 ohm in a mismatch sample, where the drawing
+  with the rppd on the input reads 3.59 ohm at least, 2.71 ohm under
+  mismatch. The node between capacitor and resistor carries the long
+  strap's capacitance. Behind the resistor that adds a positive conductance
+  at the input, behind the capacitor a negative one: for a middle node that
+  follows the input, 20 fF there gives +0.069 and -0.064 mS at 1.25 GHz
+  (800 ohm, 0.25 pF). The swap was undone.
+
+A second attempt inside the deck after a failed operating point does not
+help either: the sign-off fails any run whose log holds an ngspice error.
+The damping stays as signed off, and the risk stays open: on another
+machine a hot enabled deck can lose its operating point, about once in 500
+orderings by the runs above.
+
+Damping capacitors under the neutralisation feed check
+------------------------------------------------------
+
+The first clean-clone ``.ci/run`` to reach ``make feeds`` with the damping
+drawn failed it: the feed check took every cap_cmim for a neutralisation
+capacitor, and the damping capacitors' bottom plates read 24.17 and 13.69 ohm
+from their middle nets against its 10 ohm. The check now tells the damping
+capacitors by their node between capacitor and resistor and holds them to
+5 ohm, a few ohm against the 800 ohm rppd. They miss that too, as extracted,
+and the miss stands in signoff/pending with its figures (Layout,
+neutralisation feed).

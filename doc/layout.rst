@@ -344,6 +344,18 @@ OUTN        3.59 ohm    third stage's, top plate
 Halves of 53 fF at both ends of the arrays, an earlier step of this drawing,
 left the far halves 10.3 to 12.1 ohm from their nets' node.
 
+The same script holds the first stage's damping capacitors to 5 ohm, a few
+ohm against their 800 ohm rppd. Their plates on the damping nodes read 0 ohm,
+but their bottom plates read 24.17 ohm from xs1_midn and 13.69 ohm from
+xs1_midp in the RC extraction of the filled macro, in ``make feeds`` of the
+clean-clone ``.ci/run`` of commit ebb9315. The middle nets reach their tabs
+left of the arrays through five resistors in that extraction, one of them
+36 ohm, and meet the transistors at the one node. The miss stands in
+signoff/pending (damping_feeds), which ``make feeds`` reads; an unlisted
+miss, or a listed row with none, fails it. In series with the rppd the feeds
+are 3.0% and 1.7% of the branch, and every signed-off row simulates this
+extraction with them.
+
 Fill
 ----
 

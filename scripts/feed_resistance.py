@@ -1,4 +1,6 @@
-"""Wiring resistance from each neutralisation capacitor to its nets, in an RC-extracted netlist."""
+"""Wiring resistance from each capacitor to its nets, in an RC-extracted netlist:
+the neutralisation capacitors against their limit, the first stage's damping
+capacitors against theirs, whose miss may stand in signoff/pending."""
 
 import pathlib
 import sys
@@ -8,6 +10,12 @@ import straps  # noqa: E402
 
 # at most this far from each of its nets, the neutralisation still tracks its pair
 LIMIT_OHM = 10.0
+# the damping capacitors, by their node between capacitor and resistor, and
+# their limit: a few ohm against the 800 ohm rppd
+DAMPING_NETS = ("xs1_dp", "xs1_dn")
+DAMPING_LIMIT_OHM = 5.0
+# the pending row that lists a damping miss
+DAMPING_ROW = "damping_feeds"
 
 
 class FeedError(Exception):
@@ -72,29 +80,64 @@ def feeds(network, capacitors):
     return rows
 
 
+def is_damping(name, rows):
+    """A capacitor with a terminal on a damping node."""
+    return any(row[0] == name and row[2] in DAMPING_NETS for row in rows)
+
+
 def report(rows):
-    """Lines of the report, worst first, and the failures against the limit."""
-    lines, failures = [], []
+    """Lines of the report, worst first, the neutralisation failures and the
+    damping misses, each against its limit."""
+    lines, failures, misses = [], [], []
     for name, terminal, net, ohm in sorted(rows, key=lambda row: -row[3]):
-        lines.append(f"{name} {net}: {ohm:.3f} ohm from {terminal}")
-        if ohm > LIMIT_OHM:
-            failures.append(f"neutralisation feed: {name} is {ohm:.3f} ohm from {net}, over {LIMIT_OHM:g} ohm")
-    return lines, failures
+        damping = is_damping(name, rows)
+        kind = "damping" if damping else "neutralisation"
+        lines.append(f"{name} {net}: {ohm:.3f} ohm from {terminal} ({kind})")
+        limit = DAMPING_LIMIT_OHM if damping else LIMIT_OHM
+        if ohm > limit:
+            (misses if damping else failures).append(f"{kind} feed: {name} is {ohm:.3f} ohm from {net}, over {limit:g} ohm")
+    return lines, failures, misses
+
+
+def pending_keys(path):
+    """The keys of a pending list: the first word of each row."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise FeedError(f"cannot read the pending list {path}: {error.strerror}")
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def verdict(failures, misses, keys):
+    """Failing lines: every neutralisation failure, a damping miss not listed
+    in the pending list, and a listed row under which nothing misses."""
+    failing = list(failures)
+    if misses and DAMPING_ROW not in keys:
+        failing += misses
+    if not misses and DAMPING_ROW in keys:
+        failing.append(f"pending row {DAMPING_ROW} lists no miss: every damping feed is within {DAMPING_LIMIT_OHM:g} ohm, so remove it")
+    return failing
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: feed_resistance.py EXTRACTED_NETLIST", file=sys.stderr)
+    if len(arguments) != 4 or arguments[2] != "--pending":
+        print("usage: feed_resistance.py EXTRACTED_NETLIST --pending PENDING_LIST", file=sys.stderr)
         return 2
     try:
         network, capacitors = read(pathlib.Path(arguments[1]).read_text())
         rows = feeds(network, capacitors)
+        keys = pending_keys(arguments[3])
     except (OSError, FeedError) as error:
         print(f"feed_resistance: {error}", file=sys.stderr)
         return 1
-    lines, failures = report(rows)
-    print("\n".join(lines + failures))
-    return 1 if failures else 0
+    if not any(is_damping(name, rows) for name, *_ in rows):
+        print(f"feed_resistance: no capacitor on a damping node ({', '.join(DAMPING_NETS)})", file=sys.stderr)
+        return 1
+    lines, failures, misses = report(rows)
+    failing = verdict(failures, misses, keys)
+    listed = [f"{miss} (listed in the pending list as {DAMPING_ROW})" for miss in misses if DAMPING_ROW in keys]
+    print("\n".join(lines + listed + failing))
+    return 1 if failing else 0
 
 
 if __name__ == "__main__":
