@@ -711,8 +711,9 @@ rppd and MIM swapped, FMA and AVX2 off         0 of 96
 =============================================  ================  ===============
 
 In the KLU failure the solver named the damping rppd's inner node as
-singular, and both failing orderings found their operating point at once
-with an ideal 797 ohm in place of each rppd. Without the first Newton solve
+singular, and both failing orderings, rerun in the same order with an ideal
+797 ohm in place of each rppd, found their operating point in the first gmin
+stepping. Without the first Newton solve
 the stepping fails more often, and none of the other three remedies holds:
 
 - Pivots of a hundredth (``pivrel=1e-2``) failed the sign-off's own deck at

@@ -348,9 +348,10 @@ The same script holds the first stage's damping capacitors to 5 ohm, a few
 ohm against their 800 ohm rppd. Their plates on the damping nodes read 0 ohm,
 but their bottom plates read 24.17 ohm from xs1_midn and 13.69 ohm from
 xs1_midp in the RC extraction of the filled macro, in ``make feeds`` of the
-clean-clone ``.ci/run`` of commit ebb9315. The middle nets reach their tabs
-left of the arrays through five resistors in that extraction, one of them
-36 ohm, and meet the transistors at the one node. The miss stands in
+clean-clone ``.ci/run`` of commits ebb9315 and 9a8092d alike. In the netlist
+of the second run the extraction reduces xs1_midn to six resistors, the
+largest 82 ohm, and xs1_midp to five, the largest 28 ohm, between the tabs
+left of the arrays and the one node where the transistors meet. The miss stands in
 signoff/pending (damping_feeds), which ``make feeds`` reads; an unlisted
 miss, or a listed row with none, fails it. In series with the rppd the feeds
 are 3.0% and 1.7% of the branch, and every signed-off row simulates this
