@@ -40,7 +40,9 @@ Condition                         Range
 Supply VCC                        3.0 V to 3.6 V
 Temperature                       0 C to 85 C
 Reference current into IREF       200 uA from a current source
-Input common mode                 VCC - 1.8 V ± 150 mV
+Input common mode                 VCC - 1.8 V ± 150 mV (the 1.5 V
+                                  VCE limit holds at the low end
+                                  only while EN is steady)
 Source                            100 ohm differential (The source,
                                   below)
 Load on each output               200 fF
@@ -439,7 +441,9 @@ both ends the gain at 1 GHz stays within 7.701 and 7.921 V/V over the
 corners and temperatures. The highest VCE with EN low rises about one for one
 as the input falls, and at the lower end with 200 mV at the source it reads
 1.470 V against the 1.5 V limit (tt, 3.6 V, 85 C), so the range is no wider
-than that.
+than that. When EN rises after a long power-down at the low end, 3.6 V and
+85 C, the stage-1 VCE passes 1.5 V for a few nanoseconds. Enable the macro
+there with the input common mode nearer VCC - 1.8 V.
 
 The source
 ~~~~~~~~~~

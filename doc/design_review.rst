@@ -6,7 +6,7 @@ transistor cut again before the layout (rows 9 to 16), and the drawn macro
 with its wire resistance extracted (rows 17 to 21), and the drawn macro with
 its model on the RC extraction (rows 22 to 26), and the regrouped arrays on
 the RC extraction, with their neutralisation and enable bench (rows 27 to
-30), and the finished tile driven as a TIA drives it (rows 31 to 34). Each
+30), and the finished tile driven as a TIA drives it (rows 31 to 35). Each
 finding has its
 failing case, its severity, the fix or the reason for none, and the run or
 test that covers it. Two faults met on the first transistor runs themselves,
@@ -337,6 +337,12 @@ macro unless they say otherwise.
      - rows vce_max_cm_range, vce_max_powerdown_cm_range,
        gain_1g_cm_range_low and _high, goals gain_spread_cm_range_low and
        _high
+   * - 35
+     - EN rising after a long power-down, input common mode VCC - 1.95 V,
+       3.6 V, 85 C: the stage-1 VCE passes 1.5 V for nanoseconds
+     - minor
+     - The datasheet holds that end to a steady EN
+     - none; VCE rows hold EN steady
 
 Found on the first transistor runs
 ----------------------------------
