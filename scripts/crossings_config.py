@@ -33,6 +33,9 @@ CROSSINGS = [
     ("ff_wcs_high_hot", "ff", HIGH, HOT, SLOW),
     # fast HBTs with slow resistors: least bleed against the most leakage in power-down
     ("ss_mixed_high_hot", "ss", HIGH, HOT, {"res": "wcs", "cap": "wcs", "hbt": "bcs"}),
+    # slow HBTs with fast MIMs: most Cbc against the least neutralisation
+    ("ss_slowhbt_low_cold", "ss", LOW, COLD, {"res": "bcs", "cap": "bcs", "hbt": "wcs"}),
+    ("ss_slowhbt_low_hot", "ss", LOW, HOT, {"res": "bcs", "cap": "bcs", "hbt": "wcs"}),
 ]
 
 
