@@ -3,7 +3,7 @@
 
 .subckt bias VCC VSS IREF EN ENR
 
-* reference: four units of the tail's 12.5 um finger, 1:21 mirror
+* reference: four units of the tail's 12.5 um finger, 1:22 mirror
 xmref IREF IREF VSS VSS sg13_hv_nmos w=50u l=0.5u ng=4
 
 * power-down switch: 37 ohm at ff_hot

@@ -24,7 +24,7 @@ xq16 C B E SUB npn13G2 Nx=1
 * inner stages, driven by a stage's diode loads
 .subckt gain_stage VCC VSS INP INN OUTP OUTN BIAS
 
-* input pair, 2.1 mA a side, 131 uA an emitter
+* input pair, 2.2 mA a side, 138 uA an emitter
 xqinp OUTN INP TAIL VSS hbt16
 xqinn OUTP INN TAIL VSS hbt16
 
@@ -49,9 +49,10 @@ xdumn4 VCC MIDN MIDN VSS npn13G2 Nx=1
 xdumn5 VCC MIDN MIDN VSS npn13G2 Nx=1
 xdumn6 VCC MIDN MIDN VSS npn13G2 Nx=1
 
-* tail, 84 fingers of the reference's 12.5 um unit (4.2 mA)
+* tail, 88 fingers of the reference's 12.5 um unit (4.4 mA)
+* 4.4 mA keeps 6 GHz with slow HBTs against fast MIMs
 * Vdsat 0.18 V, so saturated at the 0.2 V of 3.0 V and 0 C
-xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=84
+xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1100u l=0.5u ng=88
 
 * cross-coupled neutralisation, 105 fF
 * about three times the pair's 30 fF Cbc: cancels its Miller charge at a gain of 2
@@ -68,7 +69,7 @@ xrbleed TAIL VSS VSS rhigh w=0.5u l=31u b=9
 * neutralisation cut to 30 fF and common-mode damping at its inputs
 .subckt gain_stage_first VCC VSS INP INN OUTP OUTN BIAS
 
-* input pair, 2.1 mA a side, 131 uA an emitter
+* input pair, 2.2 mA a side, 138 uA an emitter
 xqinp OUTN INP TAIL VSS hbt16
 xqinn OUTP INN TAIL VSS hbt16
 
@@ -93,9 +94,10 @@ xdumn4 VCC MIDN MIDN VSS npn13G2 Nx=1
 xdumn5 VCC MIDN MIDN VSS npn13G2 Nx=1
 xdumn6 VCC MIDN MIDN VSS npn13G2 Nx=1
 
-* tail, 84 fingers of the reference's 12.5 um unit (4.2 mA)
+* tail, 88 fingers of the reference's 12.5 um unit (4.4 mA)
+* 4.4 mA keeps 6 GHz with slow HBTs against fast MIMs
 * Vdsat 0.18 V, so saturated at the 0.2 V of 3.0 V and 0 C
-xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1050u l=0.5u ng=84
+xmtail TAIL BIAS VSS VSS sg13_hv_nmos w=1100u l=0.5u ng=88
 
 * cross-coupled neutralisation, 30 fF
 * about the pair's Cbc and track coupling, which keeps the real part of

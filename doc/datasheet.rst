@@ -10,7 +10,7 @@ Three DC-coupled stages are cascaded. Each is an npn13G2 differential pair
 whose collectors are each loaded by two diode-connected npn13G2 of the same
 size in series, so the stage gain is the diode count (2) and follows neither
 the tail current nor the temperature. The tails are sg13_hv NMOS current
-sources, mirrored 1:21 from the reference current, and EN switches them off.
+sources, mirrored 1:22 from the reference current, and EN switches them off.
 A pull-down holds an open EN low, and in power-down a PMOS clamp joins the
 two stage-1 outputs.
 Each output sits two VBE below VCC, where the next stage's input wants it.
@@ -72,99 +72,99 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
      - Source
    * - Differential gain at 1 GHz
      - every corner, 0 to 85 C
-     - 7.706
-     - 7.854
-     - 7.915
+     - 7.705
+     - 7.853
+     - 7.914
      - V/V
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - tt, 12 seeds
-     - 7.725
+     - 7.681
      - 
-     - 7.998
+     - 8.005
      - V/V
      - extracted
    * - Gain under mismatch, mean ± 3 sigma
      - ss, 3.0 V, 85 C and ff, 3.6 V, 0 C, 30 seeds
-     - 7.586
+     - 7.567
      - 
-     - 8.059
+     - 8.069
      - V/V
      - extracted
    * - Gain change, tails at 80% and 120%
      - tt
      - 
-     - 0.03629
+     - 0.0452
      - 
      - %
      - extracted
    * - -3 dB bandwidth, against the 1 GHz gain
      - every corner, 0 to 85 C
-     - 6.247
-     - 7.911
-     - 9.503
+     - 6.439
+     - 8.136
+     - 9.755
      - GHz
      - extracted
    * - Gain at 1 GHz, input common mode VCC - 1.8 V ± 150 mV
      - every corner, 0 to 85 C
-     - 7.701
+     - 7.7
      - 
-     - 7.92
+     - 7.921
      - V/V
      - extracted
    * - Lowest differential input resistance, 10 MHz to 60 GHz
      - every corner, 0 to 85 C
-     - 3.589
-     - 4.006
-     - 4.617
+     - 3.586
+     - 4.014
+     - 4.633
      - ohm
      - extracted
    * - Lowest differential input resistance under mismatch
      - every corner, 0 and 85 C, 12 seeds each
-     - 2.708
+     - 3.088
      - 
-     - 4.715
+     - 4.719
      - ohm
      - extracted
    * - Lowest common-mode input resistance, each input
      - every corner, 0 to 85 C
-     - 2.515
-     - 2.838
-     - 3.265
+     - 2.587
+     - 2.912
+     - 3.338
      - ohm
      - extracted
    * - Ring 3 to 4 ns after a 2 mV kick
      - every corner, 25 ohm + 1 nH a side
-     - 2.248e-06
-     - 1.724e-05
-     - 2.989e-05
+     - 4.08e-06
+     - 1.902e-05
+     - 3.218e-05
      - mV
      - extracted
    * - Overshoot of a 4 mV source step
      - every corner, 50 ohm a side
-     - 0.855
-     - 1.029
-     - 1.281
+     - 0.809
+     - 0.983
+     - 1.24
      - %
      - extracted
    * - Overshoot of a 4 mV source step
      - every corner, npn13G2 emitter follower a side
-     - 1.879
-     - 2.276
-     - 2.574
+     - 1.926
+     - 2.347
+     - 2.651
      - %
      - extracted
    * - Input noise density at 1 GHz
      - source noiseless, every corner
-     - 1.117
-     - 1.117
-     - 1.167
+     - 1.108
+     - 1.108
+     - 1.156
      - nV/rtHz
      - extracted
    * - Supply power, IREF included
      - tt
      - 
-     - 42.27
+     - 44.23
      - 
      - mW
      - extracted
@@ -177,16 +177,16 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
      - extracted
    * - Settling after EN rises, to 1% of the 1 GHz gain
      - every corner
-     - 18.53
-     - 20.12
-     - 21.87
+     - 19.12
+     - 20.71
+     - 22.49
      - ns
      - extracted
    * - Highest VCE, enabled, 250 mVppd out
      - every corner at 3.6 V, 85 C
      - 
      - 
-     - 1.081
+     - 1.079
      - V
      - extracted
    * - EN level when left open
@@ -207,14 +207,14 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
      - ff_hot, 3.6 V, 85 C
      - 
      - 
-     - 8.583
+     - 8.584
      - uA
      - extracted
    * - Supply power change, EN at 0.7 VCC
      - every corner
-     - 0.001038
-     - 0.002957
-     - 0.004973
+     - 0.001158
+     - 0.002622
+     - 0.004657
      - %
      - extracted
    * - Highest VCE, EN low
@@ -228,7 +228,7 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
      - every corner at 3.6 V, 85 C
      - 
      - 
-     - 1.231
+     - 1.23
      - V
      - extracted
    * - Highest VCE, EN low, input common mode VCC - 1.8 V ± 150 mV
@@ -240,51 +240,51 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
      - extracted
    * - Gain at 250 mVppd output, transient
      - every corner
-     - 7.707
-     - 7.775
-     - 7.821
+     - 7.717
+     - 7.783
+     - 7.826
      - V/V
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
      - tt, transient
      - 
-     - -29.31
+     - -29.79
      - 
      - dBc
      - extracted
    * - HD3 at 250 mVppd output, 1 GHz
      - every corner
-     - -30.98
-     - -28.59
-     - -27.01
+     - -31.45
+     - -29.07
+     - -27.49
      - dBc
      - model
    * - Model gain error at 1 GHz
      - every corner, against the extracted macro
      - 
-     - 0.4469
-     - 0.4546
+     - 0.467
+     - 0.4738
      - %
      - model
    * - 1 MHz gain over the 1 GHz gain
      - every corner
-     - 99.92
-     - 100
+     - 99.85
+     - 99.97
      - 100.4
      - %
      - model
    * - Output offset, mean ± 3 sigma
      - tt, 12 seeds
-     - -38.29
-     - -3.132
-     - 32.03
+     - -31.47
+     - 0.1495
+     - 31.77
      - mV
      - extracted
    * - IREF pin voltage at 200 uA
      - every corner, 0 to 85 C
-     - 0.7248
-     - 0.8118
-     - 0.8849
+     - 0.725
+     - 0.812
+     - 0.885
      - V
      - extracted
    * - Supply current with EN low, IREF included
@@ -303,7 +303,7 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
      - extracted
    * - EN input current, EN at VCC
      - every corner
-     - 8.256
+     - 8.255
      - 10.26
      - 11.23
      - uA
@@ -313,18 +313,23 @@ Figures of ``signoff run signoff/fixgain.toml`` (signoff 1.6c, verdict OPEN), wr
 
 The extracted figures are from the filled macro. Its extraction gives the
 fill no capacitance of its own, so it reads the bandwidth at ss, 3.0 V, 85 C
-at 6.25 GHz against 6.20 GHz for the drawn macro. Extracted with the fill
-as floating metal, the same bench reads 6.10 GHz, still above the 6 GHz row
-(``make wiring``, Layout document, Fill).
+at 6.44 GHz against 6.39 GHz for the drawn macro. Extracted with the fill
+as floating metal, the same bench reads 6.28 GHz, still above the 6 GHz row
+(``make wiring``, Layout document, Fill). With slow HBTs against fast
+resistors and MIMs (ss MOS, 3.0 V, 85 C) the filled macro reads 6.11 GHz
+(``make crossings``, corner ss_slowhbt_low_hot), the lowest bandwidth of any
+corner run.
 
-The common-mode damping at the inputs cost margin on two rows. Against the
-sign-off run before it, the bandwidth at ss, 3.0 V, 85 C fell from 6.42 to
+The common-mode damping at the inputs cost margin on two rows. When it was
+drawn, with 4.2 mA tails, the bandwidth at ss, 3.0 V, 85 C fell from 6.42 to
 6.25 GHz (6 GHz row) and at typical from 8.18 to 7.91 GHz, and the noise at
-1 GHz rose from 1.12 to 1.17 nV/rtHz (3 nV/rtHz row). About 0.07 GHz of the
+1 GHz rose from 1.12 to 1.17 nV/rtHz (3 nV/rtHz row), against the sign-off
+run before it. About 0.07 GHz of the
 bandwidth at ss, 3.0 V, 85 C is the damping strip's wiring and 0.11 GHz the
 branches themselves (Design review, row n). At the lower end of the input
-common-mode range the bandwidth there is 6.21 GHz (a hand run of the ac deck
-on the extraction); the sign-off's bandwidth row runs at VCC - 1.8 V only.
+common-mode range the bandwidth there is 6.41 GHz (the ac bench of the
+common-mode range rows in ``signoff sim signoff/fixgain.toml ac --corner
+ss_cold``); the sign-off's bandwidth row runs at VCC - 1.8 V only.
 
 Curves
 ------
@@ -337,17 +342,17 @@ poles of the devices differs from it slightly (see below).
 
 The response to a 4 mV differential step at the source, from the extracted
 macro with its wire resistance (``make records``). The step overshoots by
-1.0% at tt, 1.3% at ss_cold and 0.9% at ff_hot, with a 10 to 90% rise of 48
-to 52 ps, and the frequency response of the same run rises nowhere above its
+1.0% at tt, 1.2% at ss_cold and 0.8% at ff_hot, with a 10 to 90% rise of 47
+to 51 ps, and the frequency response of the same run rises nowhere above its
 1 GHz value. The sign-off's step bench holds the overshoot to 2% at every
 corner, since an adaptive equaliser downstream must track any peaking of the
 time response, and a different amount at each corner.
 
 .. image:: step_response.png
 
-The group delay of the same run from 100 MHz to 6 GHz. It averages 39.0 ps at
-tt, 42.4 ps at ss_cold and 38.2 ps at ff_hot, and it varies by 1.6, 2.4 and
-0.7 ps across that band (doc/records/frequency_response.csv).
+The group delay of the same run from 100 MHz to 6 GHz. It averages 37.9 ps at
+tt, 41.3 ps at ss_cold and 37.1 ps at ff_hot, and it varies by 1.5, 2.4 and
+0.6 ps across that band (doc/records/frequency_response.csv).
 
 .. image:: group_delay.png
 
@@ -369,7 +374,7 @@ The third harmonic at 1 GHz against the output amplitude, from the model. At
 nominal, and the starved side's diodes work against the fixed output
 capacitance. The specification's stretch figure of -40 dBc at 250 mVppd is
 missed at every corner, by the transistors too (the tran bench reads about
--29 dBc at tt). The model reaches -40 dBc near 140 mVppd at tt.
+-29 dBc at tt). The model reaches -40 dBc near 145 mVppd at tt.
 
 .. image:: hd3_amplitude.png
 
@@ -383,17 +388,17 @@ Every device heats with its own current, with a thermal time constant of
 about 8 ns (a pole near 20 MHz). Below that the pair and the diodes heat
 differently with the signal, and the low-frequency gain moves away from the
 1 GHz gain. A 4 mV step held for 100 ns on the extracted macro (``make
-records``, doc/records/shelf.csv) gives a low-frequency gain of 100.09% of
-the 1 GHz gain at tt, 99.98% at ss_cold and 100.44% at ff_hot. The model's AC
-runs in the last sign-off give 100.04%, 99.92% and 100.42% (the 1 MHz row of
-the table). In the step itself the output settles from 0.34% above its final value at tt (0.50%
+records``, doc/records/shelf.csv) gives a low-frequency gain of 100.04% of
+the 1 GHz gain at tt, 99.92% at ss_cold and 100.40% at ff_hot. The model's AC
+runs in the last sign-off give 99.97%, 99.85% and 100.36% (the 1 MHz row of
+the table). In the step itself the output settles from 0.37% above its final value at tt (0.54%
 at ss_cold) 1 ns after the edge, with the thermal time constant.
 
 .. image:: shelf.png
 
 ngspice's small-signal analysis of the kit's HBT card reverses the sign of
 the thermal part, so an AC run of the transistors reads the shelf wrongly
-(0.8% above the 1 GHz gain at tt); the design failure notes give the runs.
+(0.9% above the 1 GHz gain at tt); the design failure notes give the runs.
 
 Output offset
 -------------
@@ -437,7 +442,7 @@ drive about 200 fF. More load lowers the bandwidth, and the third harmonic at
 a given swing grows with it.
 
 The input common mode may sit anywhere within 150 mV of VCC - 1.8 V. At
-both ends the gain at 1 GHz stays within 7.701 and 7.921 V/V over the
+both ends the gain at 1 GHz stays within 7.700 and 7.921 V/V over the
 corners and temperatures. The highest VCE with EN low rises about one for one
 as the input falls, and at the lower end with 200 mV at the source it reads
 1.470 V against the 1.5 V limit (tt, 3.6 V, 85 C), so the range is no wider
@@ -466,17 +471,17 @@ so no passive source can make the macro oscillate in either mode.
 ``make sources`` drives the extracted macro from 12.5, 25 and 50 ohm a side
 with 0, 0.5, 1 and 2 nH in series, and from an npn13G2 emitter follower a
 side (four devices at 2 mA, base fed from 400 ohm), at the three corners
-(doc/sources.rst, from its run of 2026-12-23 on the macro as signed off
+(doc/sources.rst, from its run of 2026-12-24 on the macro as signed off
 here). With every one of these sources the loop resistance, source and input
 together, stays positive in both modes and a 2 mV kick of either mode dies
 away, so the macro is stable with all of them. The 4 mV step stays within 2%
-overshoot from 12.5 to 50 ohm with no inductance (1.88% at worst, 12.5 ohm at
-ss_cold). From the emitter follower it overshoots by 2.57% at ss_cold, over
+overshoot from 12.5 to 50 ohm with no inductance (1.89% at worst, 12.5 ohm at
+ss_cold). From the emitter follower it overshoots by 2.65% at ss_cold, over
 the 2% of the step row, which stands unmet in the pending list (Design
 failures, step from an emitter-follower source). Every source with 0.5 nH or
-more in series overshoots by 3.4 to 7.7% at 0.5 nH and by 12 to 50% at 1 to
+more in series overshoots by 3.7 to 9.4% at 0.5 nH and by 13 to 52% at 1 to
 2 nH. A driver for this macro therefore sits beside it, with well under
-0.5 nH a side, and leaves room for about 2.6% of overshoot at the slow
+0.5 nH a side, and leaves room for about 2.7% of overshoot at the slow
 corner.
 
 Model
@@ -485,8 +490,8 @@ Model
 model/fixgain.va is a Verilog-A model of the macro for lane-level
 simulation (``make model`` compiles it for ngspice). Its parameters are
 printed as fit_* figures by the sign-off bench model at each corner, and it
-agrees with the extracted macro on the 1 GHz gain within 0.46% and reads
-0.31 to 0.37 GHz more bandwidth in the last sign-off run. The model carries
+agrees with the extracted macro on the 1 GHz gain within 0.48% and reads
+0.34 to 0.39 GHz more bandwidth in the last sign-off run. The model carries
 the straps, which the extraction leaves out, and leaves out the first
 stage's common-mode damping, which takes about 0.2 GHz from the transistors.
 doc/model.rst describes it.
@@ -496,7 +501,7 @@ Layout
 
 .. layout:begin
 
-The tile is 543.64 um by 76.41 um (41540 um2), with its origin at the lower left corner. It may be flipped about either axis, but not turned. These figures and the pin table are those of the LEF abstract ``lef/fixgain.lef``, written here by scripts/datasheet_table.py (``make datasheet``).
+The tile is 548.92 um by 76.41 um (41943 um2), with its origin at the lower left corner. It may be flipped about either axis, but not turned. These figures and the pin table are those of the LEF abstract ``lef/fixgain.lef``, written here by scripts/datasheet_table.py (``make datasheet``).
 
 .. list-table::
    :header-rows: 1
@@ -512,13 +517,13 @@ The tile is 543.64 um by 76.41 um (41540 um2), with its origin at the lower left
      - POWER
      - TopMetal1
      - bottom, 0.3 um inside
-     - x 186.2 to 189.2
+     - x 187.96 to 190.96
    * - VSS
      - INOUT
      - GROUND
      - TopMetal2
      - bottom, 4.3 um inside
-     - x 286.39 to 289.39
+     - x 288.15 to 291.15
    * - INP
      - INPUT
      - ANALOG
@@ -556,7 +561,7 @@ The tile is 543.64 um by 76.41 um (41540 um2), with its origin at the lower left
      - left
      - y 5.92 to 7.12
 
-VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 186.2 to 189.2 um, and no other TopMetal1 of the tile lies between it and that edge, so a TopMetal1 strap from the bottom reaches it. VSS lies 4.3 um inside the bottom edge on TopMetal2, at x 286.39 to 289.39 um, and no other TopMetal2 of the tile lies between it and that edge, so a TopMetal2 strap from the bottom reaches it.
+VCC lies 0.3 um inside the bottom edge on TopMetal1, at x 187.96 to 190.96 um, and no other TopMetal1 of the tile lies between it and that edge, so a TopMetal1 strap from the bottom reaches it. VSS lies 4.3 um inside the bottom edge on TopMetal2, at x 288.15 to 291.15 um, and no other TopMetal2 of the tile lies between it and that edge, so a TopMetal2 strap from the bottom reaches it.
 
 .. layout:end
 

@@ -6,8 +6,8 @@ transistor cut again before the layout (rows 9 to 16), and the drawn macro
 with its wire resistance extracted (rows 17 to 21), and the drawn macro with
 its model on the RC extraction (rows 22 to 26), and the regrouped arrays on
 the RC extraction, with their neutralisation and enable bench (rows 27 to
-30), and the finished tile driven as a TIA drives it (rows 31 to 35). Each
-finding has its
+30), and the finished tile driven as a TIA drives it (rows 31 to 35), and
+the crossing of slow HBTs with fast MIMs (row 36). Each finding has its
 failing case, its severity, the fix or the reason for none, and the run or
 test that covers it. Two faults met on the first transistor runs themselves,
 the review of the regrouped arrays that fixed row 21, the review of the
@@ -297,7 +297,7 @@ macro unless they say otherwise.
        follows the input for the difference, so only the common mode sees
        the resistor. A series R-C at the tail made it worse (design
        failures, tail-node damping that made the common mode worse). Lowest
-       real part now 2.52 ohm (ff, 0 C) to 3.26 ohm
+       real part now 2.59 ohm (ff, 0 C) to 3.34 ohm
      - locked row input_resistance_cm at every corner, 0 to 85 C; the
        stability bench; ``make sources`` (common-mode kick from every
        source)
@@ -308,14 +308,14 @@ macro unless they say otherwise.
        -33 ohm
      - serious
      - The damping of row 31. Lowest over 12 seeds at each corner at 0 and
-       85 C now 2.71 ohm (ff, 0 C); nominal 3.59 to 4.62 ohm
+       85 C now 3.09 ohm (ff, 0 C); nominal 3.59 to 4.63 ohm
      - locked rows input_resistance_mismatch and input_resistance
    * - 33
      - From an npn13G2 emitter follower a side (4 devices at 2 mA, base fed
        from 400 ohm) a 4 mV step overshot 2.2% (tt) and 2.5% (ss, 0 C); from
        25 ohm + 1 nH a side 21.6%, with 282 ps of settling
      - serious
-     - A project row on the follower step at every corner. It reads 2.57%
+     - A project row on the follower step at every corner. It reads 2.65%
        at ss, 0 C and stands in the pending list: series resistance at the
        input and less neutralisation in stages 2 and 3 were tried, and the
        cut that met the row took the bandwidth under 6 GHz with the fill
@@ -333,7 +333,7 @@ macro unless they say otherwise.
        +-150 mV, and the VCE and gain rows run at both ends. At the lower
        end and 200 mV in, the highest VCE with EN low reads 1.470 V (tt,
        3.6 V, 85 C) against 1.5 V, so the power-down state was not changed;
-       enabled it reads 1.231 V, and the gain 7.701 to 7.921 V/V
+       enabled it reads 1.230 V, and the gain 7.700 to 7.921 V/V
      - rows vce_max_cm_range, vce_max_powerdown_cm_range,
        gain_1g_cm_range_low and _high, goals gain_spread_cm_range_low and
        _high
@@ -343,6 +343,13 @@ macro unless they say otherwise.
      - minor
      - The datasheet holds that end to a steady EN
      - none; VCE rows hold EN steady
+   * - 36
+     - Slow HBTs against fast passives, ss, 3.0 V, 85 C: MIM
+       neutralisation falls as Cbc rises, 5.94 GHz
+     - minor
+     - Tails at 88 fingers, 4.4 mA: 6.11 GHz. HBT-junction neutralisers
+       loaded more than they tracked
+     - ``make crossings``, corner ss_slowhbt_low_hot
 
 Found on the first transistor runs
 ----------------------------------

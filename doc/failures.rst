@@ -397,8 +397,9 @@ neutralisation in stages 2 and 3 is the feedforward zero again, and the
 overshoot row stops it near 115 fF. The stronger tails cost about 2 mW of the
 power row's 3.7 mW of room, and the input shunt is a new element at the input
 that would need its own review and costs 0.12 nV/rtHz of noise. None of them
-was built; the goal is in the pending list with its best figure, and the
-bandwidth row of the specification (6 GHz) is met.
+was built for the goal, which is in the pending list with its best figure,
+and the bandwidth row of the specification (6 GHz) is met. The stronger
+tails were built later for the crossing of slow HBTs with fast MIMs (below).
 
 Model records at tt and 75 C
 ----------------------------
@@ -749,3 +750,51 @@ capacitors by their node between capacitor and resistor and holds them to
 5 ohm, a few ohm against the 800 ohm rppd. They miss that too, as extracted,
 and the miss stands in signoff/pending with its figures (Layout,
 neutralisation feed).
+
+Bandwidth with slow HBTs against fast MIMs
+------------------------------------------
+
+The locked corners move the MIMs and the HBTs together. With ss MOS, slow
+HBTs (hbt wcs), fast resistors and fast MIMs (res and cap bcs), 3.0 V and
+85 C, the ac bench on the RC extraction of the filled macro read 5.937 GHz
+against the 6 GHz row (``make crossings``, corner ss_slowhbt_low_hot), where
+the locked ss_cold corner reads 6.247 GHz at 85 C. The neutralisation
+capacitors are MIMs and follow the capacitor corner, while the pair's
+collector-base charge that they cancel follows the HBT corner (cjc and cjep
+13% up at hbt wcs, the MIM 10% down at cap bcs), so every stage is
+under-neutralised there. In a hand run, stages 2 and 3 at the slow MIM's value
+alone gave back 0.24 GHz of the 0.31 GHz, and stage 1 0.05 GHz.
+
+The attempts below are hand runs of the ac and follower-step decks on that
+extraction (ngspice, one thread), with parts added or resized in the
+netlist, the bandwidth at the crossing and at ss, 3.0 V, 85 C with every
+passive slow, the follower step at ss_cold. Junctions of an npn13G2 follow
+the HBT corner, so they were tried as the neutralisation itself, with the MIM
+cut to keep the slow corner's neutralisation.
+
+========================================================  =========  =========  =========
+Attempt                                                   Crossing   ss, 85 C   Follower
+========================================================  =========  =========  =========
+as drawn                                                  5.937      6.247      2.574%
+8 base-emitter junctions a side, base on the input        5.836      6.088
+16 base-emitter junctions a side, base on the output      5.764      5.964
+6 cross-coupled dummies a side, collector on the output   5.889      6.165
+12 cross-coupled dummies a side                           5.841      6.086
+stages 2 and 3 at 110 fF                                  5.987      6.307      2.919%
+tails at 88 fingers (4.4 mA)                              6.110      6.435      2.649%
+========================================================  =========  =========  =========
+
+A junction brings its own load with it. At 85 C and hbt wcs an Nx=1 device
+gives 2.77 fF between base and emitter and hangs 1.82 fF from its base to
+its collector on VCC, and a dummy with base and emitter joined gives 2.07 fF
+and hangs 1.24 fF from its collector to the substrate. That load sits on a
+stage output and costs more than the tracking gives back at every corner.
+More MIM in stages 2 and 3 would reach the crossing, by its slope, only near
+111 fF, and at 110 fF the follower step already reads 2.92% against the
+listed 2.57%. Both were left out. The tails now carry 88 fingers of the 12.5 um unit, a 1:22 mirror and
+4.4 mA, so the current density of every finger, and with it the tail
+headroom at 3.0 V and 0 C, stays as it was. That adds 2.0 mW at tt. The
+crossing and the locked corners still differ by the same 0.3 GHz, but every
+stage has the margin to carry it. Drawn, the macro reads 6.114 GHz at the
+crossing (``make crossings``), 6.438 GHz at ss, 3.0 V, 85 C, 2.651% for the
+follower step and 44.23 mW at tt (``make signoff``).

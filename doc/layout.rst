@@ -15,7 +15,7 @@ files is committed. The picture shows the drawn layers alone.
 
 .. image:: layout.png
 
-The macro is 543.64 um by 76.41 um (41540 um2, printed by ``make layout``).
+The macro is 548.92 um by 76.41 um (41943 um2, printed by ``make layout``).
 The three gain stages sit in a row from the inputs on the left to the outputs
 on the right, and the bias block, which holds the power-down switch, the EN
 pull-down and the enable buffer, sits at the bottom left. The mirror's
@@ -124,7 +124,7 @@ feed and resistor on TopMetal1.
 The dummies are held off at one VBE. Their collectors go to the supply rail
 and their bases and emitters to the middle track of their block's side. An
 HBT with all three terminals on one net stalled the model's operating point
-(see the design failures). The tail is 84 fingers of 12.5 um by 0.5 um under
+(see the design failures). The tail is 88 fingers of 12.5 um by 0.5 um under
 the lower half, and the bleed resistor sits beside it. Four Metal4 straps,
 1 um wide, carry the tail current from the channel bus down between columns to
 the tail's drain strip.
@@ -181,7 +181,7 @@ output line the tap at the right edge, and that of a middle line the middle of
 its join. The extraction joins the devices' terminals into one node and so
 cannot see these resistances. The effective part adds to the 28 ohm of diodes
 that drives each stage node, and ``tests/test_layout.py`` holds it under
-3 ohm, a quarter of the 12 ohm of VT/I of a device at 2.1 mA.
+3 ohm, a quarter of the 12 ohm of VT/I of a device at 2.2 mA.
 
 =====  ============  ===========
 Line   End to end    Effective
@@ -225,7 +225,7 @@ The reference's four fingers lie in the tail rows, one at the left end of the
 first and third rows and two in the second. Each is a finger of the tail's own
 PCell, on the same source strip and gate bar, with its drain on a Metal2 piece
 of its own. A tail and the reference fingers of its row thus share every drop
-between their sources and the VSS pin, and each tail carries 84 times the
+between their sources and the VSS pin, and each tail carries 88 times the
 current of its own row's fingers. IREF runs from the bias block on a Metal4
 feed, 2.8 um wide, under the stages to each row's drain piece, and a Metal3
 tie joins the piece to the row's gate line. Since the feed lands on the piece,
@@ -264,16 +264,16 @@ bench's 200 uA reference included. Each row below is one run at tt.
 ============================  =========  ==============  =================
 Netlist                       Power      Supply current  Against schematic
 ============================  =========  ==============  =================
-Schematic                     42.478 mW  12.872 mA
-RC-extracted, earlier wiring  33.205 mW  10.062 mA       -21.8%
-RC-extracted, this wiring     42.265 mW  12.808 mA       -0.50%
+Schematic                     44.442 mW  13.467 mA
+RC-extracted, this wiring     44.234 mW  13.404 mA       -0.47%
 ============================  =========  ==============  =================
 
 The schematic row is ``signoff sim signoff/fixgain.toml power --corner tt
 --schematic --out build/supply/sch`` and the last row ``signoff sim
-signoff/fixgain.toml power --corner tt --out build/supply/rc``. The earlier
-wiring, with VSS on a 0.8 um Metal3 rail and the reference in the bias block,
-ran the same command into ``build/supply/base_rc``, on the one-row arrays.
+signoff/fixgain.toml power --corner tt --out build/supply/rc``. The first
+drawn wiring, with VSS on a 0.8 um Metal3 rail and the reference in the bias
+block, read 21.8% under its schematic (Design failures, bandwidth with wire
+resistance).
 
 A hand run of the power deck, on this supply wiring but before the arrays
 were regrouped, put the remaining difference in the extracted wiring between
@@ -284,25 +284,24 @@ Wiring capacitance
 ------------------
 
 The figures below are the totals of every capacitor on each net, couplings
-counted in full, from the RC-extracted netlist that ``signoff sim
-signoff/fixgain_layout.toml ac --corner tt,ss_cold,ff_hot --out
-build/scratch/rc12`` wrote (``build/scratch/rc12/netlists/fixgain.spice``),
-beside those of the first drawn macro with its one-row arrays. The
+counted in full, from the RC-extracted netlist of the drawn macro that
+``make wiring`` writes (``build/wiring/drawn.spice``), beside those of the
+first drawn macro with its one-row arrays. The
 neutralisation capacitors' own 105 fF are not wiring and are not counted.
 
 ================  ==============  ==============
 Net               Regrouped       One-row arrays
 ================  ==============  ==============
-INP, INN          40-41 fF        40 fF
-M1P, M1N          95 fF           93-94 fF
-M2P, M2N          95 fF           93-94 fF
+INP, INN          42 fF           40 fF
+M1P, M1N          94-95 fF        93-94 fF
+M2P, M2N          95-96 fF        93-94 fF
 OUTP, OUTN        55-56 fF        54-55 fF
 MIDP, MIDN        63-66 fF        75-76 fF
-TAIL              175 fF          172 fF
+TAIL              179 fF          172 fF
 ================  ==============  ==============
 
 The totals hardly moved, but what they couple to did. Each inner net now
-couples 4.9 fF to its complement, against 11 fF on the one-row arrays, which
+couples 4.9 to 5.3 fF to its complement, against 11 fF on the one-row arrays, which
 a differential signal counts twice, and 3.7 fF to the opposite input of its
 own stage. The rest goes to VSS (about 45 fF an inner net, the substrate under
 the tracks and taps), the next stage's tail (11 fF, the input track over the
@@ -323,7 +322,7 @@ leftmost bottom-diode emitter of the stage that drives it, so a capacitor
 sees its nets from there. ``scripts/feed_resistance.py`` (``make feeds``)
 reads each capacitor terminal's resistance to its net's node from an
 RC-extracted netlist and fails above 10 ohm. With both capacitors at the left
-end of each array, every terminal is within 7.3 ohm of its net, against 76 to
+end of each array, every terminal is within 7.4 ohm of its net, against 76 to
 108 ohm on the first drawn macro, whose capacitors sat at the right end on
 long feeds. The figures below are the worst terminal on each net, from the
 netlist of the wiring capacitance table.
@@ -331,14 +330,14 @@ netlist of the wiring capacitance table.
 ==========  ==========  ======================================
 Net         Feed        Capacitors
 ==========  ==========  ======================================
-INP         0.75 ohm    first stage's, bottom plate
-INN         0.43 ohm    first stage's, bottom plate
-M1P         5.93 ohm    first stage's top, second stage's bottom
-M1N         7.34 ohm    first stage's top, second stage's bottom
-M2P         5.93 ohm    second stage's top, third stage's bottom
+INP         0.85 ohm    first stage's, bottom plate
+INN         0.73 ohm    first stage's, bottom plate
+M1P         5.95 ohm    first stage's top, second stage's bottom
+M1N         7.36 ohm    first stage's top, second stage's bottom
+M2P         5.95 ohm    second stage's top, third stage's bottom
 M2N         6.17 ohm    second stage's top, third stage's bottom
-OUTP        2.50 ohm    third stage's, top plate
-OUTN        3.59 ohm    third stage's, top plate
+OUTP        2.52 ohm    third stage's, top plate
+OUTN        3.61 ohm    third stage's, top plate
 ==========  ==========  ======================================
 
 Halves of 53 fF at both ends of the arrays, an earlier step of this drawing,
@@ -430,22 +429,22 @@ metal fill moved onto the drawn datatypes, where each tile is a floating net.
 Net             Drawn    Filled   Fill as metal  Fill as metal
                 (fF)     (fF)     (fF)           less drawn
 ==============  =======  =======  =============  =============
-M1P             94.71    92.80    99.75          +5.04
-M1N             94.08    92.33    98.66          +4.58
-M2P             95.07    92.49    100.34         +5.26
-M2N             95.36    92.58    100.95         +5.59
-OUTP            54.46    53.68    56.09          +1.63
-OUTN            55.56    54.40    57.81          +2.25
-xs1_midp        74.45    74.00    76.85          +2.41
-xs1_midn        71.69    71.33    75.82          +4.12
-xs2_midp        65.66    65.47    66.17          +0.51
-xs2_midn        62.96    62.98    64.77          +1.81
-xs3_midp        65.66    65.47    66.16          +0.51
-xs3_midn        62.96    62.98    64.77          +1.81
-xs1_tail        175.28   172.78   192.94         +17.66
-xs2_tail        175.07   172.60   191.56         +16.49
-xs3_tail        174.77   172.25   191.17         +16.40
-CELL.wiring_fF  2340.50  2059.36  8751.54        +6411.04
+M1P             94.86    92.75    100.03         +5.17
+M1N             94.22    92.50    98.89          +4.66
+M2P             95.22    92.15    100.65         +5.43
+M2N             95.50    92.52    101.22         +5.71
+OUTP            54.61    53.65    56.30          +1.69
+OUTN            55.71    54.37    58.04          +2.33
+xs1_midp        74.45    74.00    76.84          +2.40
+xs1_midn        71.69    71.33    75.80          +4.10
+xs2_midp        65.66    65.47    66.16          +0.51
+xs2_midn        62.96    62.97    64.76          +1.80
+xs3_midp        65.66    65.47    66.16          +0.50
+xs3_midn        62.96    62.97    64.76          +1.80
+xs1_tail        179.74   177.11   197.77         +18.02
+xs2_tail        179.52   176.96   196.38         +16.86
+xs3_tail        179.19   176.56   195.95         +16.75
+CELL.wiring_fF  2371.91  2094.90  8928.01        +6556.10
 ==============  =======  =======  =============  =============
 
 Each figure is the sum of every capacitor on the net's pieces (``NET__*``),
@@ -457,21 +456,22 @@ metal. The wiring total of the last column holds the tiles' own capacitance
 to the substrate and the supplies. A tile floats, so its coupling adds to a
 net only in series with the tile's capacitance to the rest, and the last
 column bounds the fill's cost from above. The signed-off extraction, the
-filled column, reads the stage outputs 0.8 to 2.8 fF under the drawn macro.
+filled column, reads the stage outputs 1.0 to 3.1 fF under the drawn macro.
 Stage 1's middle nodes read 8.5 fF more than stages 2 and 3's, which is the
 damping strip.
 
-The ac bench at the ss process, 3.0 V and 85 C reads 6.199 GHz on the drawn
-macro and 6.247 GHz on the filled one, each from ``signoff sim CONFIG ac
+The ac bench at the ss process, 3.0 V and 85 C reads 6.385 GHz on the drawn
+macro and 6.438 GHz on the filled one, each from ``signoff sim CONFIG ac
 --corner ss_cold --at temp=85``, with the drawn copy of the layout
 configuration and with ``signoff/fixgain_layout.toml``. The fill's gain is the
 extraction's lower capacitance, not the silicon's. On the copy with the fill
-as metal, whose netlist holds 5684 floating tiles, the same bench did not
-finish within the sign-off's 30 minutes, since the tiles have no DC path.
+as metal, whose netlist now holds 6636 floating tiles, the same bench did not
+finish within the sign-off's 30 minutes on an earlier fill of 5684 tiles,
+since the tiles have no DC path.
 ``make wiring`` therefore runs it on that copy with ``rshunt=1e12`` among the
 configuration's options (1 Tohm from every node to ground, a DC path for the
-tiles that no GHz figure sees). It reads 6.096 GHz and a 1 GHz gain of 7.701,
-where the drawn copy reads 6.199 GHz and 7.704, each from ``signoff sim
+tiles that no GHz figure sees). It reads 6.276 GHz and a 1 GHz gain of 7.700,
+where the drawn copy reads 6.385 GHz and 7.703, each from ``signoff sim
 CONFIG ac --corner ss_cold --at temp=85`` in the last ``make wiring``. That is
 the fill's cost in the silicon, about 1.7% of the bandwidth, against 1.1%
 before the damping strip narrowed the Metal3 and Metal4 keep-outs. The sign-off's own figures are from the extraction that

@@ -110,15 +110,15 @@ at the extracted macro's operating point.
    * - r_p, pair path with its strap (ohm)
      - 2.522
      - 3.038
-     - 2.077
+     - 2.076
    * - r_d, one diode with half the load straps (ohm)
-     - 2.536
+     - 2.537
      - 3.054
-     - 2.087
+     - 2.088
    * - resistance_ratio r_d / r_p
      - 1.0056
      - 1.0052
-     - 1.0053
+     - 1.0055
    * - mid-node capacitance cmid (fF)
      - 26.1
      - 29.0
@@ -132,50 +132,50 @@ at the extracted macro's operating point.
      - 33.0
      - 27.1
    * - fitted tail current (mA)
-     - 4.203
-     - 3.786
-     - 4.625
+     - 4.401
+     - 3.964
+     - 4.844
    * - gain, extracted macro (V/V)
-     - 7.855
-     - 7.818
-     - 7.872
+     - 7.853
+     - 7.815
+     - 7.871
    * - gain, model (V/V)
-     - 7.889
-     - 7.851
-     - 7.902
+     - 7.890
+     - 7.852
+     - 7.904
    * - gain_error_pct
-     - 0.42
-     - 0.42
-     - 0.39
+     - 0.47
+     - 0.47
+     - 0.43
    * - bandwidth, extracted macro (GHz)
-     - 8.12
-     - 7.54
-     - 8.17
+     - 8.14
+     - 7.57
+     - 8.19
    * - bandwidth, model (GHz)
-     - 8.27
-     - 7.72
-     - 8.26
+     - 8.52
+     - 7.96
+     - 8.53
    * - HD3 at 250 mVppd, model (dBc)
-     - -28.6
-     - -27.0
-     - -30.9
+     - -29.1
+     - -27.5
+     - -31.5
 
 The extracted netlist has no strap resistance (see the layout document,
 Straps), so the model, which carries the straps, reads the extraction's gain
 high. Before the first stage's neutralisation was cut, 0.37% of the 0.40%
 at tt was the straps: a hand run of the tt model deck with the strap parts
 taken out of r_p and r_d read 7.882 V/V, 0.03% from the extraction. That hand
-run was not repeated on this macro, where the error is 0.42%.
+run was not repeated on this macro, where the error is 0.47%.
 
 At tt the one-stage comparison reads 1.990 V/V from the schematic and
-1.993 V/V from the model, with 16.1 and 16.3 GHz of bandwidth. The tran bench
-reads -29.3 dBc of third harmonic from the extracted macro at tt (the last
+1.992 V/V from the model, with 16.5 and 16.8 GHz of bandwidth. The tran bench
+reads -29.8 dBc of third harmonic from the extracted macro at tt (the last
 whole sign-off), 0.7 dB better than the model. The stretch row hd3 (-40 dBc)
 is missed at every corner, and by the transistors at tt too. At 250 mVppd the
 last pair swings its current between about 17% and 183% of nominal whatever
 the tail current, and the starved side's diodes work against the fixed output
 capacitance. The specification's stretch figure would need a lower output
-swing (the model read -38.5 dBc at 150 mVppd and -46.1 dBc at 100 mVppd at
+swing (the model read -39.2 dBc at 150 mVppd and -46.7 dBc at 100 mVppd at
 tt in the last ``make records`` run, doc/records/hd3_amplitude.csv).
 
 Resistance ratio
@@ -183,8 +183,8 @@ Resistance ratio
 
 The stage gain is 2 (r + r_d) / (r + r_p) with r = n VT / I, so a ratio
 k = r_d / r_p moves each stage by (k - 1) r_p / (r + r_p). With the typical
-fit (r_p 2.5 ohm, r 12.6 ohm at 2.1 mA) three stages move by 0.50 (k - 1),
-and a ratio within 2% of 1 keeps that under 1% of the gain. The goals
+fit (r_p 2.5 ohm, r 12.0 ohm at 2.2 mA) three stages move by 0.52 (k - 1),
+and a ratio within 2% of 1 keeps that near 1% of the gain. The goals
 resistance_ratio_low and resistance_ratio_high hold the fitted ratio to 0.98
 and 1.02 at every corner.
 
@@ -236,7 +236,7 @@ The check also sees a device-size slip. A pair device of fourteen instances
 against diodes of sixteen (the planted fault pair_fourteen) lowers the gain at
 every corner alike, so the spread goals, which divide by the same run's
 typical gain, pass, and the refitted model still agrees with the transistors
-(0.33% at tt, where the extracted macro reads 7.37 V/V). The ratio falls to
+(0.47% at tt, where the extracted macro reads 7.32 V/V). The ratio falls to
 0.884 to 0.887, about 14/16 with the straps, and the row resistance_ratio_low
 catches it at every corner (the fault's run in ``signoff run
 signoff/fixgain.toml --only faults``, model fit on the patched schematic at
@@ -263,8 +263,8 @@ simulator's temperature. A model fitted at 0 C and swept to 85 C read 0.2% of
 gain change where the transistors lose 1.5% at ss_cold, since the fitted
 resistances, charges and tail current all move with temperature. The temperature record of ``make
 records`` therefore refits the model every 5 C, as the sign-off fits it at
-each corner, and then reads 0.3% to 0.5% above the transistor points at 0
+each corner, and then reads 0.4% to 0.5% above the transistor points at 0
 and 85 C in the last ``make records`` run, which is the straps' part of the
-model agreement, and its fall from 0 to 85 C is within 0.11% of theirs. Early
+model agreement, and its fall from 0 to 85 C is within 0.09% of theirs. Early
 effect, high injection beyond the fitted sweep, and the tail's own output
 resistance are left out. The model has no noise.

@@ -135,8 +135,8 @@ DAMPING_TAB_TOP = 24.0
 # tail straps from the channel, at these gaps
 TAIL_GAPS = (4, 7, 9, 12)
 
-# DC current of one instance for the density check: 120% of 4.2 mA over 32
-INSTANCE_AMPERES = 1.2 * 4.2e-3 / COLUMNS / 2
+# DC current of one instance for the density check: 120% of 4.4 mA over 32
+INSTANCE_AMPERES = 1.2 * 4.4e-3 / COLUMNS / 2
 
 
 class Half:

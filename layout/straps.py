@@ -65,7 +65,7 @@ BALANCE_A = 1e-9
 CLOSURE = 1e-6
 
 # The effective line resistance sits in series with each device's VT/I, which
-# is 12 ohm at 2.1 mA. A quarter of that keeps the line a small part of it.
+# is 12 ohm at 2.2 mA. A quarter of that keeps the line a small part of it.
 LINE_LIMIT_OHM = 3.0
 
 # worst elements in the density report

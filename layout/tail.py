@@ -4,7 +4,7 @@ import pya
 
 import kit
 
-FINGERS = 84
+FINGERS = 88
 FINGER_PITCH = 0.88
 FINGER_LENGTH = 12.5
 STRIPE_WIDTH = 0.16
@@ -16,13 +16,13 @@ DRAIN_STRIP = (9.0, 11.0)
 SIDE_TIE = 0.5
 
 # The four fingers of the mirror's reference lie at the left end of the stages'
-# rows, each on its own stage's source strip. A tail then carries 84 times the
+# rows, each on its own stage's source strip. A tail then carries 88 times the
 # finger current of its own row, whatever the VSS wiring between the rows drops.
 REFERENCE = {"s1": 1, "s2": 2, "s3": 1}
 REFERENCE_FINGERS = 4
 
 # DC current a finger at 120% of nominal
-FINGER_CURRENT = 1.2 * 4.2e-3 / FINGERS
+FINGER_CURRENT = 1.2 * 4.4e-3 / FINGERS
 REFERENCE_CURRENT = 1.2 * 200e-6 / REFERENCE_FINGERS
 
 # bottom band, along the whole macro

@@ -11,7 +11,7 @@ import numpy
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# emitter currents of the sweep, around the 2.1 mA of a side and across the
+# emitter currents of the sweep, around the 2.2 mA of a side and across the
 # 17% to 183% that the last stage swings at full signal
 CURRENTS = (0.35e-3, 0.6e-3, 0.9e-3, 1.3e-3, 1.8e-3, 2.4e-3, 3.0e-3, 3.8e-3)
 

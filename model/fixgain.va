@@ -60,7 +60,7 @@
 
 // fitted parameters, shared by both modules
 `define PARAMETERS \
-    parameter real itail = 4.2e-3 from (0:inf); \
+    parameter real itail = 4.4e-3 from (0:inf); \
     parameter real vknee = 0.02 from (0:inf); \
     parameter real n_p = 1.0 from (0:inf); \
     parameter real vg_p = 1.15; \

@@ -34,7 +34,7 @@ input pair shows as an emitter follower into its tail node.
 ```
 
 The macro is drawn in KLayout Python from the kit's PCells and takes
-543.64 um by 76.41 um (41540 um2, from `make layout`). Each half of a stage's
+548.92 um by 76.41 um (41943 um2, from `make layout`). Each half of a stage's
 array is a cross-coupled quad of Nx=1 instances, so every pair device and diode
 stack is two diagonal blocks of eight with a common centroid and every line
 along the array spans eight columns, and every strap in series with a pair
@@ -48,12 +48,12 @@ describes the drawing and its checks.
 ## Ports
 
 <!-- ports:begin -->
-Layer and edge are those of the LEF abstract `lef/fixgain.lef`, in a tile of 543.64 um by 76.41 um. This table is written by `scripts/results_table.py` (`make readme`) from that file.
+Layer and edge are those of the LEF abstract `lef/fixgain.lef`, in a tile of 548.92 um by 76.41 um. This table is written by `scripts/results_table.py` (`make readme`) from that file.
 
 | Port | Direction | Level | Layer | Edge | Along the edge (um) | Notes |
 |---|---|---|---|---|---|---|
-| VCC | supply | 3.0 to 3.6 V | TopMetal1 | bottom, 0.3 um inside | x 186.2 to 189.2 | one supply for the whole macro |
-| VSS | ground | 0 V | TopMetal2 | bottom, 4.3 um inside | x 286.39 to 289.39 | substrate tie |
+| VCC | supply | 3.0 to 3.6 V | TopMetal1 | bottom, 0.3 um inside | x 187.96 to 190.96 | one supply for the whole macro |
+| VSS | ground | 0 V | TopMetal2 | bottom, 4.3 um inside | x 288.15 to 291.15 | substrate tie |
 | INP | input | CM at VCC - 1.8 V | Metal5 | left | y 50.415 to 53.415 | from a 100 ohm differential source |
 | INN | input | CM at VCC - 1.8 V | Metal5 | left | y 40.495 to 43.495 | from a 100 ohm differential source |
 | OUTP | output | CM near VCC - 2 VBE | Metal5 | right | y 50.415 to 53.415 | each loaded by 200 fF |
@@ -69,64 +69,64 @@ Figures of `signoff run signoff/fixgain.toml` (signoff 1.6c, verdict OPEN). Ever
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8537 | V/V | tt | 7.8537 | 7.8537 | met |
-| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7056 | V/V | ss_cold temp=85 | 7.7056 | 7.9145 | met |
-| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9145 | V/V | ff_hot temp=0 | 7.7056 | 7.9145 | met |
-| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.7251 | V/V | tt, 3sigma of 12 samples | 7.7251 | 7.9979 | met |
-| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 7.9979 | V/V | tt, 3sigma of 12 samples | 7.7251 | 7.9979 | met |
-| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.036289 | % | tt | 0.036289 | 0.036289 | met |
-| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 6.2473 | GHz | ss_cold temp=85 | 6.2473 | 9.5034 | met |
-| input-referred noise density at 1 GHz from .noise, source resistance noiseless | at most 3 | 1.1675 | nV/rtHz | ff_hot | 1.1173 | 1.1675 | met |
-| supply power enabled, reference current included, from a transient | at most 46 | 42.268 | mW | tt | 42.268 | 42.268 | met |
-| supply current with EN low, reference current excluded | at most 20 | 8.2738 | uA | ff_hot | 8.2738 | 8.2738 | met |
-| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 21.871 | ns | ss_cold | 18.528 | 21.871 | met |
-| highest collector-emitter voltage of any HBT, enabled, full signal | at most 1.5 | 1.0807 | V | ff_hot temp=85 vdd=3.6 | 1.0629 | 1.0807 | met |
+| differential gain at 1 GHz from the 100 ohm source EMF, 200 fF loads | at least 6.5 | 7.8533 | V/V | tt | 7.8533 | 7.8533 | met |
+| lowest gain at any corner and temperature; 0.96 x 6.5, the ratio is judged by goal gain_spread_low | at least 6.24 | 7.7045 | V/V | ss_cold temp=85 | 7.7045 | 7.9143 | met |
+| highest gain at any corner and temperature; 1.04 x 8, the ideal diode-count gain, the ratio is judged by goal gain_spread_high | at most 8.32 | 7.9143 | V/V | ff_hot temp=0 | 7.7045 | 7.9143 | met |
+| mean - 3 sigma of the gain under mismatch, typical corner | at least 6.24 | 7.6811 | V/V | tt, 3sigma of 12 samples | 7.6811 | 8.0045 | met |
+| mean + 3 sigma of the gain under mismatch, typical corner | at most 8.32 | 8.0045 | V/V | tt, 3sigma of 12 samples | 7.6811 | 8.0045 | met |
+| largest change of the 1 GHz gain for tail currents at 80% and 120% of nominal | at most 1 | 0.045204 | % | tt | 0.045204 | 0.045204 | met |
+| first frequency above 1 GHz where the gain is 3 dB below its 1 GHz value | at least 6 | 6.439 | GHz | ss_cold temp=85 | 6.439 | 9.7554 | met |
+| input-referred noise density at 1 GHz from .noise, source resistance noiseless | at most 3 | 1.156 | nV/rtHz | ff_hot | 1.1083 | 1.156 | met |
+| supply power enabled, reference current included, from a transient | at most 46 | 44.234 | mW | tt | 44.234 | 44.234 | met |
+| supply current with EN low, reference current excluded | at most 20 | 8.2744 | uA | ff_hot | 8.2744 | 8.2744 | met |
+| time from EN rising to the 1 GHz gain staying within 1% of its final value | at most 100 | 22.489 | ns | ss_cold | 19.122 | 22.489 | met |
+| highest collector-emitter voltage of any HBT, enabled, full signal | at most 1.5 | 1.0791 | V | ff_hot temp=85 vdd=3.6 | 1.0612 | 1.0791 | met |
 | highest collector-emitter voltage of any HBT with EN low | at most 1.5 | 1.3161 | V | tt temp=85 vdd=3.6 | 1.3137 | 1.3161 | met |
-| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.7755 | V/V | tt | 7.7755 | 7.7755 | met |
-| the same transient at every corner | at least 6.24 | 7.7072 | V/V | ss_cold | 7.7072 | 7.8208 | met |
-| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.45461 | % | ss_cold | 0.40272 | 0.45461 | met on the schematic |
-| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -27.006 | dBc | ss_cold | -30.977 | -27.006 | missed on the schematic (stretch) |
-| lowest real part of the differential input impedance from 10 MHz to 60 GHz | at least 0 | 3.5885 | ohm | ff_hot temp=0 | 3.5885 | 4.6172 | met |
-| the same under mismatch: every one of 12 fixed seeds at each corner | at least 0 | 2.7076 | ohm | ff_hot temp=0 sample 5 | 2.7076 | 4.7155 | met |
-| lowest real part of each input's impedance with both inputs driven together, 10 MHz to 60 GHz | at least 0 | 2.5154 | ohm | ff_hot temp=0 | 2.5154 | 3.2648 | met |
-| differential output peak-to-peak 3 to 4 ns after a 2 mV, 50 ps kick from 25 ohm + 1 nH a side | at most 1 | 2.9885e-05 | mV | ss_cold | 2.248e-06 | 2.9885e-05 | met |
+| whole macro in a transient, 1 GHz tone at 250 mVppd output, gain of the fundamental | at least 6.5 | 7.7829 | V/V | tt | 7.7829 | 7.7829 | met |
+| the same transient at every corner | at least 6.24 | 7.7174 | V/V | ss_cold | 7.7174 | 7.8256 | met |
+| Verilog-A model against the transistors, gain at 1 GHz, same corner | at most 2 | 0.47381 | % | ss_cold | 0.42522 | 0.47381 | met on the schematic |
+| third harmonic at 250 mVppd output and 1 GHz, from the model | at most -40 | -27.493 | dBc | ss_cold | -31.455 | -27.493 | missed on the schematic (stretch) |
+| lowest real part of the differential input impedance from 10 MHz to 60 GHz | at least 0 | 3.5864 | ohm | ff_hot temp=0 | 3.5864 | 4.6333 | met |
+| the same under mismatch: every one of 12 fixed seeds at each corner | at least 0 | 3.0878 | ohm | ff_hot temp=0 sample 6 | 3.0878 | 4.7191 | met |
+| lowest real part of each input's impedance with both inputs driven together, 10 MHz to 60 GHz | at least 0 | 2.5865 | ohm | ff_hot temp=0 | 2.5865 | 3.3378 | met |
+| differential output peak-to-peak 3 to 4 ns after a 2 mV, 50 ps kick from 25 ohm + 1 nH a side | at most 1 | 3.2175e-05 | mV | ss_cold | 4.08e-06 | 3.2175e-05 | met |
 | fitted diode series resistance over the pair's emitter-path resistance, lowest corner | at least 0.98 | 1.0052 | ohm/ohm | ss_cold | 1.0052 | 1.0056 | met on the schematic |
 | fitted diode series resistance over the pair's emitter-path resistance, highest corner | at most 1.02 | 1.0056 | ohm/ohm | tt | 1.0052 | 1.0056 | met on the schematic |
-| third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.308 | dBc | tt | -29.308 | -29.308 | missed (stretch) |
-| the model's third harmonic at typical, for goal hd3_model_error_db | at most -40 | -28.586 | dBc | tt | -28.586 | -28.586 | missed on the schematic (stretch) |
-| mean - 3 sigma of the gain under mismatch, ss, 3.0 V, 85 C | at least 6.24 | 7.5857 | V/V | ss_cold temp=85, 3sigma of 30 samples | 7.5857 | 7.8449 | met |
-| mean + 3 sigma of the gain under mismatch, ff, 3.6 V, 0 C | at most 8.32 | 8.0589 | V/V | ff_hot temp=0, 3sigma of 30 samples | 7.7909 | 8.0589 | met |
-| supply current with EN open, 1 uA into it from VCC or 2.85 Mohm to each rail, reference excluded | at most 20 | 8.2738 | uA | ff_hot | 2.1202 | 8.2738 | met |
+| third harmonic of the extracted macro at 250 mVppd output and 1 GHz, from the tran bench | at most -40 | -29.792 | dBc | tt | -29.792 | -29.792 | missed (stretch) |
+| the model's third harmonic at typical, for goal hd3_model_error_db | at most -40 | -29.074 | dBc | tt | -29.074 | -29.074 | missed on the schematic (stretch) |
+| mean - 3 sigma of the gain under mismatch, ss, 3.0 V, 85 C | at least 6.24 | 7.5665 | V/V | ss_cold temp=85, 3sigma of 30 samples | 7.5665 | 7.8543 | met |
+| mean + 3 sigma of the gain under mismatch, ff, 3.6 V, 0 C | at most 8.32 | 8.0689 | V/V | ff_hot temp=0, 3sigma of 30 samples | 7.7722 | 8.0689 | met |
+| supply current with EN open, 1 uA into it from VCC or 2.85 Mohm to each rail, reference excluded | at most 20 | 8.2744 | uA | ff_hot | 2.1202 | 8.2744 | met |
 | EN left open, 1 uA into it from VCC or 2.85 Mohm to each rail, against the datasheet's 1.0 V low limit | at most 1000 | 138.95 | mV | ff_hot | 116.82 | 138.95 | met |
-| supply current with EN at 1.0 V through 1 kohm, reference excluded | at most 20 | 8.5829 | uA | ff_hot | 8.5829 | 8.5829 | met |
-| supply power with EN at 0.7 VCC against EN at VCC | at least -1, at most 1 | 0.0049729 | % | ff_hot | 0.0010382 | 0.0049729 | met |
-| highest collector-emitter voltage of any HBT, enabled, full signal, input common mode 150 mV either side of VCC - 1.8 V | at most 1.5 | 1.2314 | V | ff_hot temp=85 vcm_offset=-0.15 vdd=3.6 | 0.91226 | 1.2314 | met |
+| supply current with EN at 1.0 V through 1 kohm, reference excluded | at most 20 | 8.5836 | uA | ff_hot | 8.5836 | 8.5836 | met |
+| supply power with EN at 0.7 VCC against EN at VCC | at least -1, at most 1 | 0.0046571 | % | ff_hot | 0.0011577 | 0.0046571 | met |
+| highest collector-emitter voltage of any HBT, enabled, full signal, input common mode 150 mV either side of VCC - 1.8 V | at most 1.5 | 1.2297 | V | ff_hot temp=85 vcm_offset=-0.15 vdd=3.6 | 0.91051 | 1.2297 | met |
 | highest collector-emitter voltage of any HBT with EN low and 200 mV either way at the source, input common mode 150 mV either side of VCC - 1.8 V | at most 1.5 | 1.4697 | V | tt temp=85 vcm_offset=-0.15 vdd=3.6 | 1.1604 | 1.4697 | met |
-| lowest gain at any corner and temperature, input common mode 150 mV either side of VCC - 1.8 V | at least 6.24 | 7.7008 | V/V | ss_cold temp=85 vcm_offset=-0.15 | 7.7008 | 7.9205 | met |
-| highest gain at any corner and temperature, input common mode 150 mV either side of VCC - 1.8 V | at most 8.32 | 7.9205 | V/V | ff_hot temp=0 vcm_offset=0.15 | 7.7008 | 7.9205 | met |
-| overshoot of a 4 mV differential step at the source EMF | at most 2 | 1.281 | % | ss_cold | 0.855 | 1.281 | met |
-| overshoot of a 4 mV differential step at the EMF of an npn13G2 emitter follower a side, 2 mA, 400 ohm base feed | at most 2 | 2.574 | % | ss_cold | 1.879 | 2.574 | missed |
+| lowest gain at any corner and temperature, input common mode 150 mV either side of VCC - 1.8 V | at least 6.24 | 7.6997 | V/V | ss_cold temp=85 vcm_offset=-0.15 | 7.6997 | 7.9205 | met |
+| highest gain at any corner and temperature, input common mode 150 mV either side of VCC - 1.8 V | at most 8.32 | 7.9205 | V/V | ff_hot temp=0 vcm_offset=0.15 | 7.6997 | 7.9205 | met |
+| overshoot of a 4 mV differential step at the source EMF | at most 2 | 1.24 | % | ss_cold | 0.809 | 1.24 | met |
+| overshoot of a 4 mV differential step at the EMF of an npn13G2 emitter follower a side, 2 mA, 400 ohm base feed | at most 2 | 2.651 | % | ss_cold | 1.926 | 2.651 | missed |
 
 | Goal or fault | Result | Status |
 |---|---|---|
-| gain_spread_low | 0.98114 (at least 0.96) | pass |
-| gain_spread_high | 1.0184 (at most 1.04) | pass |
+| gain_spread_low | 0.97808 (at least 0.96) | pass |
+| gain_spread_high | 1.0193 (at most 1.04) | pass |
 | resistance_ratio_low | 1.0052 (at least 0.98) | pass |
 | resistance_ratio_high | 1.0056 (at most 1.02) | pass |
-| hd3_model_error_db | 0.7224 (at most 3) | pass |
-| gain_spread_mismatch_low | 0.96587 (at least 0.96) | pass |
-| gain_spread_mismatch_high | 1.0261 (at most 1.04) | pass |
-| gain_spread_cm_range_low | 0.98052 (at least 0.96) | pass |
-| gain_spread_cm_range_high | 1.0085 (at most 1.04) | pass |
-| pair_fourteen | caught by spec:resistance_ratio_low: 0.884314 ohm/ohm (at least 0.98) at ss_cold; 3 values from 0.88431 to 0.88755, 3 outside | pass |
-| switch_on_en | caught by spec:powerdown_current: 13875.3 uA (at most 20) at ff_hot | pass |
+| hd3_model_error_db | 0.718 (at most 3) | pass |
+| gain_spread_mismatch_low | 0.96349 (at least 0.96) | pass |
+| gain_spread_mismatch_high | 1.0275 (at most 1.04) | pass |
+| gain_spread_cm_range_low | 0.98044 (at least 0.96) | pass |
+| gain_spread_cm_range_high | 1.0086 (at most 1.04) | pass |
+| pair_fourteen | caught by spec:resistance_ratio_low: 0.884334 ohm/ohm (at least 0.98) at ss_cold; 3 values from 0.88433 to 0.8873, 3 outside | pass |
+| switch_on_en | caught by spec:powerdown_current: 14531.6 uA (at most 20) at ff_hot | pass |
 <!-- results:end -->
 
 The drawn macro has a configuration of its own, `signoff/fixgain_layout.toml`.
 It names the LEF abstract too, which its lef check holds to the layout.
 Its last `signoff run`, extracted with wire resistance, read SIGNOFF OPEN: zero
-DRC errors, an LVS match, an area of 41540 um2, the bandwidth row met on the
-RC-extracted netlist with 6.25 GHz at worst (ss, 3.0 V, 85 C), and the planted
+DRC errors, an LVS match, an area of 41943 um2, the bandwidth row met on the
+RC-extracted netlist with 6.44 GHz at worst (ss, 3.0 V, 85 C), and the planted
 strap fault caught by the strap check. The project's own bandwidth goal of
 7.2 GHz is missed since the first stage's neutralisation was cut to 30 fF for
 stability and its inputs damped, and it stands in `signoff/pending` with its
