@@ -181,8 +181,8 @@ On a fresh machine:
 | `make model` | compiles model/fixgain.va into build/model/fixgain.osdi |
 | `make test` | the layout, the model, the unit tests, `signoff run` on every configuration in signoff/, and the pending list (`.ci/run` installs what it needs and calls this) |
 
-A clean `.ci/run` takes about 19 minutes on eight cores: 18 min 32 s on a
-clean clone of commit 9a8092d with an empty HOME. On another machine an
+A clean `.ci/run` takes about 22 minutes on eight cores: 22 min 21 s on a
+clean clone of commit 9c0803d with an empty HOME. On another machine an
 enabled deck above 0 C can still lose its operating point, about once in 500
 netlist orderings in hand runs (Design failures, operating point lost on
 another machine).
