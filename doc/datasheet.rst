@@ -328,8 +328,8 @@ run before it. About 0.07 GHz of the
 bandwidth at ss, 3.0 V, 85 C is the damping strip's wiring and 0.11 GHz the
 branches themselves (Design review, row n). At the lower end of the input
 common-mode range the bandwidth there is 6.41 GHz (the ac bench of the
-common-mode range rows in ``signoff sim signoff/fixgain.toml ac --corner
-ss_cold``); the sign-off's bandwidth row runs at VCC - 1.8 V only.
+common-mode range rows in the last whole sign-off, which prints it but holds
+no row to it); the sign-off's bandwidth row runs at VCC - 1.8 V only.
 
 Curves
 ------

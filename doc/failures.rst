@@ -770,7 +770,9 @@ extraction (ngspice, one thread), with parts added or resized in the
 netlist, the bandwidth at the crossing and at ss, 3.0 V, 85 C with every
 passive slow, the follower step at ss_cold. Junctions of an npn13G2 follow
 the HBT corner, so they were tried as the neutralisation itself, with the MIM
-cut to keep the slow corner's neutralisation.
+cut by an estimate made before the junctions were measured (2.55 fF for each
+base-emitter junction and 2.05 fF for each dummy at the slow corner), so
+that the slow corner's neutralisation stayed about where it was.
 
 ========================================================  =========  =========  =========
 Attempt                                                   Crossing   ss, 85 C   Follower

@@ -301,9 +301,9 @@ TAIL              179 fF          172 fF
 ================  ==============  ==============
 
 The totals hardly moved, but what they couple to did. Each inner net now
-couples 4.9 to 5.3 fF to its complement, against 11 fF on the one-row arrays, which
-a differential signal counts twice, and 3.7 fF to the opposite input of its
-own stage. The rest goes to VSS (about 45 fF an inner net, the substrate under
+couples 4.9 to 5.3 fF to its complement, against 11 fF on the one-row
+arrays, which a differential signal counts twice, and 3.1 to 3.7 fF to the
+opposite input of its own stage. The rest goes to VSS (about 45 fF an inner net, the substrate under
 the tracks and taps), the next stage's tail (11 fF, the input track over the
 pairs' emitter pads) and the middle node of its own side (15 fF, which moves
 in phase with half the swing). The neutralisation was raised from 78 to
@@ -461,9 +461,10 @@ Stage 1's middle nodes read 8.5 fF more than stages 2 and 3's, which is the
 damping strip.
 
 The ac bench at the ss process, 3.0 V and 85 C reads 6.385 GHz on the drawn
-macro and 6.438 GHz on the filled one, each from ``signoff sim CONFIG ac
---corner ss_cold --at temp=85``, with the drawn copy of the layout
-configuration and with ``signoff/fixgain_layout.toml``. The fill's gain is the
+macro, from ``signoff sim CONFIG ac --corner ss_cold --at temp=85`` with the
+drawn copy of the layout configuration in the last ``make wiring``, and
+6.438 GHz on the filled one, the bandwidth row of the last ``signoff run
+signoff/fixgain_layout.toml``. The fill's gain is the
 extraction's lower capacitance, not the silicon's. On the copy with the fill
 as metal, whose netlist now holds 6636 floating tiles, the same bench did not
 finish within the sign-off's 30 minutes on an earlier fill of 5684 tiles,
